@@ -85,31 +85,24 @@ sizing: venv
 	$(PYTHON) sizing/gmid.py
 
 # ring and bias benches once at the crossings of the specified ranges (not run in CI)
-# The corners are added in a configuration of their own under build/, which includes ours.
+# signoff/crossings.toml includes our configuration and adds the four corners.
+CROSSING_CONFIG := signoff/crossings.toml
 CROSSINGS := build/crossings-ring
 CROSSING_CORNERS := ss_cold ff_hot ss_low_rc ff_high_rc
 
 crossings-ring: venv
 	mkdir -p $(CROSSINGS)
-	printf '%s\n' 'include = "$(CONFIG)"' \
-	  '[[bench]]' 'name = "bias"' 'deck = "benches/bias.sp"' 'minutes = 5' \
-	  '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  '[[corner]]' 'name = "ff_hot"' 'process = "ff"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ss_low_rc"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ff_high_rc"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  > $(CROSSINGS)/crossings.toml
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in ring bias; do \
-	    signoff sim $(CROSSINGS)/crossings.toml $$bench --corner $$corner --out $(CROSSINGS)/$$bench-$$corner \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $(CROSSINGS)/$$bench-$$corner \
 	      > $(CROSSINGS)/$$bench-$$corner.log 2>&1 || status=1; \
 	    grep -E '^(row|ring|bias) ' $(CROSSINGS)/$$bench-$$corner.log; \
 	  done; \
 	done; \
 	exit $$status
 
-# Divider at the crossings of the specified ranges (not run in CI). The corners
-# are added in a configuration of their own under build/, which includes ours.
+# divider at the crossings of the specified ranges (not run in CI)
 DIV_CROSSINGS := build/crossings-div
 DIV_CROSSING_CORNERS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
 JOBS ?= 2
@@ -117,13 +110,7 @@ JOBS ?= 2
 .PHONY: crossings-div quad-corners
 crossings-div: venv
 	mkdir -p $(DIV_CROSSINGS)
-	printf '%s\n' 'include = "$(CONFIG)"' \
-	  '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  '[[corner]]' 'name = "ff_hot"' 'process = "ff"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ss_low_rc"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ff_high_rc"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  > $(DIV_CROSSINGS)/crossings.toml
-	signoff sim $(DIV_CROSSINGS)/crossings.toml div --corner $(DIV_CROSSING_CORNERS) -j $(JOBS) \
+	signoff sim $(CROSSING_CONFIG) div --corner $(DIV_CROSSING_CORNERS) -j $(JOBS) \
 	  --out $(DIV_CROSSINGS)/div
 
 # quadrature mismatch run at the slow and fast corners (not run in CI)
@@ -143,18 +130,11 @@ CROSSINGS_BENCHES := pfd pump pump_dc mmd quad
 
 crossings:
 	mkdir -p $(CROSSINGS_BLOCKS)
-	printf '%s\n' 'include = "$(CONFIG)"' \
-	  '[[bench]]' 'name = "pfd"' 'deck = "benches/pfd.sp"' 'minutes = 5' \
-	  '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  '[[corner]]' 'name = "ff_hot"' 'process = "ff"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ss_low_rc"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
-	  '[[corner]]' 'name = "ff_high_rc"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
-	  > $(CROSSINGS_BLOCKS)/crossings.toml
 	status=0; \
 	for corner in ss_cold ff_hot ss_low_rc ff_high_rc; do \
 	  for bench in $(CROSSINGS_BENCHES); do \
 	    run=$(CROSSINGS_BLOCKS)/$$bench-$$corner; \
-	    signoff sim $(CROSSINGS_BLOCKS)/crossings.toml $$bench --corner $$corner --samples 0 --out $$run \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out $$run \
 	      > $$run.log 2>&1 || status=1; \
 	    grep -E "^(row|$$bench) " $$run.log > $$run.txt; \
 	    cat $$run/spec/$$bench/$$corner/run.log $$run/spec/$$bench/$$corner/post.log 2>/dev/null \
