@@ -45,9 +45,10 @@ targets, and their figures are not part of this note.
 Running them
 ------------
 
-``make crossings`` writes these corners into a configuration of its own,
-build/crossings/crossings.toml, which includes signoff/biequad.toml. That configuration also adds
-the PFD bench, because the sign-off configuration does not list it. signoff sets the corner's
+The corners are kept in signoff/crossings.toml, which includes signoff/biequad.toml and adds the
+PFD and bias benches, because the sign-off configuration does not list them. The crossings targets
+run single benches there with ``signoff sim``, never the whole configuration, so each run judges
+the rows of its own bench at the crossing corner. signoff sets the corner's
 resistor and capacitor models itself, so every crossing runs under ``signoff sim`` and no
 hand-made model deck is needed. The target runs one bench at one corner at a time, each in its own
 folder, and copies the figures of each run into build/crossings/BENCH-CORNER.txt. It then calls
