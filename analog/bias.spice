@@ -1,4 +1,4 @@
-* biequad bias: beta multiplier, VDD/R pump reference and preset ladder
+* biequad bias: beta multiplier, weak-inversion ring reference, VDD/R pump reference and preset ladder
 
 .subckt bias VDD VSS PD IREF_CP IB_RING IB_DIV IB_BUF VREF_MID VREF_LO VREF_HI
 
@@ -26,8 +26,32 @@ xoffn nb PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 xoffs start PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffg pg pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ring reference core
+* IB_RING has its own core in weak inversion, so it follows n kT/q ln 8 / R rather than the beta
+* multiplier's 1/R squared. Low resistors come with low capacitors, which already speed the ring
+* up. The n+ diffusion resistor spreads less than the poly over the corners, and its temperature
+* coefficient takes back part of the kT/q rise.
+xrn1 rn rn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xrn2 rp rn rsrc VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=23.2 as=24.65 pd=162.9 ps=173.1
+xrr rsrc VSS VSS sky130_fd_pr__res_generic_nd w=1 l={ring_rs_length}
+xrp3 rp rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrp4 rn rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* ring core start-up
+* rn sits only about 0.5 V up, so the sense device is as wide as xrn1 and the pull-up is two
+* 8 um devices in series. Otherwise the pull-up can win and leave the kick on.
+xrsup1 rstart PD rsup VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsup2 rsup PD VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsense rstart rn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xrkick rp rstart VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ring core power-down
+xroffp rp pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xroffn rn PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xroffs rstart PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * bias outputs
-xpring IB_RING pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpring IB_RING rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=4 ad=1.45 as=2.175 pd=12.32 ps=16.74
 xnring IB_RING IB_RING VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdiv IB_DIV pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xndiv IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,6 +109,10 @@ Cwpb pb VSS 5f $ wire, est.
 Cwnb nb VSS 5f $ wire, est.
 Cwnsrc nsrc VSS 2f $ wire, est.
 Cwstart start VSS 1f $ wire, est.
+Cwrp rp VSS 5f $ wire, est.
+Cwrn rn VSS 5f $ wire, est.
+Cwrsrc rsrc VSS 2f $ wire, est.
+Cwrstart rstart VSS 1f $ wire, est.
 Cwpdb pdb VSS 2f $ wire, est.
 Cwpg pg VSS 3f $ wire, est.
 Cwvx vx VSS 3f $ wire, est.
@@ -120,5 +148,5 @@ Cwref1 ref1 VSS 1f $ wire, est.
 Cwref2 ref2 VSS 1f $ wire, est.
 
 * unit resistor of 30 kOhm at tt, the same device as the filter's R1
-.param unit_length=29.2 rs_length=9.05
+.param unit_length=29.2 rs_length=9.05 ring_rs_length=255
 .ends bias

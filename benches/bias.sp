@@ -68,16 +68,27 @@ echo "pd_output_ua = $&ipdout"
 alter vpd dc = 0
 
 * start-up from all-zero state, then from power-down
+* With trap the test sources' currents alternate by about 1% from step to step once the
+* ring core has settled, so every reading is a mean over the last 0.9 us of its phase.
 tran 20n 45u uic
-meas tran ramp_iref find i(vtcp) at=19.9u > meas.log
-meas tran ramp_iring find i(vtring) at=19.9u > meas.log
-meas tran ramp_idiv find i(vtdiv) at=19.9u > meas.log
-meas tran ramp_ibuf find i(vtbuf) at=19.9u > meas.log
-meas tran off_iref find i(vtcp) at=24.9u > meas.log
-meas tran wake_iref find i(vtcp) at=44.9u > meas.log
-meas tran wake_iring find i(vtring) at=44.9u > meas.log
-meas tran wake_idiv find i(vtdiv) at=44.9u > meas.log
-meas tran wake_ibuf find i(vtbuf) at=44.9u > meas.log
+meas tran ramp_iref avg i(vtcp) from=19u to=19.9u > meas.log
+meas tran ramp_iring avg i(vtring) from=19u to=19.9u > meas.log
+meas tran ramp_idiv avg i(vtdiv) from=19u to=19.9u > meas.log
+meas tran ramp_ibuf avg i(vtbuf) from=19u to=19.9u > meas.log
+meas tran off_iref avg i(vtcp) from=24u to=24.9u > meas.log
+meas tran off_iring avg i(vtring) from=24u to=24.9u > meas.log
+meas tran off_idiv avg i(vtdiv) from=24u to=24.9u > meas.log
+meas tran off_ibuf avg i(vtbuf) from=24u to=24.9u > meas.log
+meas tran wake_iref avg i(vtcp) from=44u to=44.9u > meas.log
+meas tran wake_iring avg i(vtring) from=44u to=44.9u > meas.log
+meas tran wake_idiv avg i(vtdiv) from=44u to=44.9u > meas.log
+meas tran wake_ibuf avg i(vtbuf) from=44u to=44.9u > meas.log
+
+* start-up branches, both cores
+* A start node left high keeps its kick device on, which adds to that core's current.
+meas tran level_start max v(xdut.start) from=44u to=44.9u > meas.log
+meas tran level_rstart max v(xdut.rstart) from=44u to=44.9u > meas.log
+
 let r1 = -ramp_iref / $op_iref * 1e6
 let r2 = -ramp_iring / $op_iring * 1e6
 let r3 = -ramp_idiv / $op_idiv * 1e6
@@ -86,20 +97,35 @@ let w1 = -wake_iref / $op_iref * 1e6
 let w2 = -wake_iring / $op_iring * 1e6
 let w3 = -wake_idiv / $op_idiv * 1e6
 let w4 = -wake_ibuf / $op_ibuf * 1e6
+let o1 = abs(off_iref) / $op_iref * 1e6
+let o2 = abs(off_iring) / $op_iring * 1e6
+let o3 = abs(off_idiv) / $op_idiv * 1e6
+let o4 = abs(off_ibuf) / $op_ibuf * 1e6
 let ramp_min = r1 lt r2 ? r1 : r2
 let ramp_min = ramp_min lt r3 ? ramp_min : r3
 let ramp_min = ramp_min lt r4 ? ramp_min : r4
 let wake_min = w1 lt w2 ? w1 : w2
 let wake_min = wake_min lt w3 ? wake_min : w3
 let wake_min = wake_min lt w4 ? wake_min : w4
+let off_max = o1 gt o2 ? o1 : o2
+let off_max = off_max gt o3 ? off_max : o3
+let off_max = off_max gt o4 ? off_max : o4
+let start_max = level_start gt level_rstart ? level_start : level_rstart
+let start_mv = start_max * 1e3
 let off_ua = -off_iref * 1e6
 let ok = ($op_iref gt 1) and ($op_iring gt 1) and ($op_idiv gt 1) and ($op_ibuf gt 1)
 let ok = ok and (ramp_min gt 0.5) and (wake_min gt 0.5)
 let started = ok * 1
+let stopped = (off_max lt 0.02) * 1
+let released = (start_max lt 0.2) * 1
 echo "start_ratio = $&ramp_min"
 echo "wake_ratio = $&wake_min"
+echo "pd_ratio = $&off_max"
 echo "pd_iref_ua = $&off_ua"
+echo "start_node_mv = $&start_mv"
 echo "started = $&started"
+echo "stopped = $&stopped"
+echo "released = $&released"
 .endc
 
 .end
