@@ -35,8 +35,8 @@ xrkick       nfet_01v8, W=1 L=0.5          pulls the PMOS gates down to start th
 ============ ============================= =============================================
 
 The start-up works like the beta multiplier's, but rn sits only about 0.5 V above VSS in weak
-inversion. With the beta multiplier's sense device (W = 1 um) the pull-up won and left the kick on,
-and IB_RING ran 104 uA at tt. With a single 8 um pull-up and the wide sense device, the start node
+inversion. With the beta multiplier's start-up (one pull-up and a sense device of W = 1 um) the
+pull-up won and left the kick on, and IB_RING ran 104 uA at tt. With a single 8 um pull-up and the wide sense device, the start node
 still sat at 484 mV at ff with high R and C (-40 C, 1.89 V), where the kick added 0.45% to IB_RING.
 Two pull-ups in series leave it at 24 to 77 mV at every corner. Power-down pulls rp to VDD and rn
 and the start node to VSS, as in the beta multiplier.
@@ -44,9 +44,8 @@ and the start node to VSS, as in the beta multiplier.
 Figures
 -------
 
-Bias bench (``signoff sim signoff/crossings.toml bias``) on the tree of the commit that brought
-this core, against the beta multiplier on 7f4fdf7. Every run gave ``started = 1``, ``stopped =
-1`` and ``released = 1``.
+Bias bench (``signoff sim signoff/crossings.toml bias``) on commit 789f05f, against the beta
+multiplier on 7f4fdf7. Every run gave ``started = 1``, ``stopped = 1`` and ``released = 1``.
 
 =========== ========= ============= ============= ===========
 Corner      IB_RING   IB_RING, beta Bias power    Start node
@@ -75,6 +74,17 @@ has settled, and a single point gave ``wake_ratio = 0.987`` at ss_low_rc.
 Noise
 -----
 
-The weak-inversion core is quieter on the ring than the beta multiplier was. The model bench at ff
-(the jitter row's worst corner) gave 3.42 ps of bias jitter at N = 9 and 48.44 ps in all, and at tt
-4.75 ps at N = 8 and 39.68 ps in all (``signoff sim signoff/biequad.toml model``, same tree).
+The weak-inversion core is quieter on the ring than the beta multiplier was. The model bench
+(``signoff sim signoff/biequad.toml model``) on 789f05f gave these figures at the worst N of each
+corner, against the beta multiplier on 7f4fdf7 at ff.
+
+============================== ========== ========== ==================
+Figure                         tt, N = 8  ff, N = 9  ff, N = 9, 7f4fdf7
+============================== ========== ========== ==================
+fc (MHz)                       0.825      0.993      0.990
+bias jitter (ps)               4.75       3.42       4.46
+jitter in all (ps)             39.68      48.44      48.34
+============================== ========== ========== ==================
+
+The total at ff still rises by 0.1 ps, because IB_RING runs 1.1% lower there, which raises K/f and
+with it fc and the modulator's share. Phase margin reads 61.4 deg at tt and 60.4 deg at ff.

@@ -22,3 +22,10 @@ runs, ring-window-coverage.rst) gave the same currents within 2% at the locked
 corners and 14.19 and 7.23 uA at these two crossings. It was not kept, because
 it does not move the ring's window figures at the locked corners and the ring's
 own rows hold at the crossings without it.
+
+With the coarse trim the ring's window rows missed at the first of these
+crossings, so IB_RING now has its own weak-inversion core over an n+ diffusion
+resistor (bias-ring-core.rst). It runs 13.03 uA at the first crossing and
+7.93 uA at the second, and within 1.1% of the beta multiplier at the locked
+corners (bias bench, commit 789f05f). IB_DIV and IB_BUF stay on the beta
+multiplier and still see -34% to +71%.

@@ -133,7 +133,9 @@ that rises faster with temperature. We first built a second core in weak
 inversion (n kT/q ln 8 over a ``res_high_po`` resistor) for IB_RING. It gave
 9.79, 10.65 and 9.69 uA at tt, ss and ff against the beta multiplier's 10.03,
 10.68 and 9.84 uA, because the resistor's positive temperature coefficient
-takes back most of the rise, so it was dropped. The ideal current of the second
+takes back most of the rise, so it was dropped. A core of the same kind over
+an n+ diffusion resistor later came back for the crossing corners
+(ring-crossing-corners.rst). The ideal current of the second
 row then showed that more current at ss does not help there, because it
 lowers K/f further.
 
