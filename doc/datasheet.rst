@@ -415,7 +415,8 @@ locked at tt (3ee1c0a) with 198 of 198 FB periods right, settled in 2.03 us, hel
 mean offset to 116.9 ps and its frequency to -0.0058% of the profile, and drew 9.341 mW, in 3,977 s of
 CPU. At ff (3ee1c0a) it locked after 1.47 us with 91 ps, -0.0036% and 10.068 mW, in 4,335 s, and at
 ss (0edeed2) after 2.07 us with 172.1 ps, -0.0094% and 9.471 mW, in 3,927 s, every FB period right at
-both (doc/design_notes/loop-full-runs.rst).
+both. ``make fallback-full CORNER=tt`` (ca7428d) locked at NG code 0 after 2.03 us with 116.3 ps,
+-0.0057% and 9.575 mW, every FB period right, in 2,483 s (doc/design_notes/loop-full-runs.rst).
 
 The settling run of the loop bench at tt (217150d):
 
@@ -492,4 +493,4 @@ signoff/pending lists every open item with its reason and best figure. These are
 * At the crossing corner of ss devices with low R and C the ring's window rows miss (-1.74%,
   -81.2 mV), as described under Performance. No row holds this corner, because the locked corners
   tie process and passives together, and ``make crossings-ring`` reruns it.
-* ``make fallback-full`` has not been run at any corner.
+* ``make fallback-full`` has been run at tt only.

@@ -37,7 +37,13 @@ runs the same at NG code 0.
 Runs: ``make loop-full`` with the ring's coarse trim and sixteen band codes, tt and ff on the tree of
 commit 3ee1c0a, ss on 0edeed2 (the first ss run on 3ee1c0a ended in CAL_FAIL at N = 12, the model
 fault described in model-divider-range-top.rst). They ran at low priority beside a CI run on the
-shared machine. ``make fallback-full`` was not run at any corner.
+shared machine.
+
+``make fallback-full CORNER=tt`` on the tree of commit ca7428d locked at NG code 0 with band code
+12 and ICP code 6: settled after 2.03 us, worst 32-cycle mean 116.3 ps, frequency error -0.0057%,
+198 of 198 FB periods with 2 RATIO ring cycles, 9.575 mW, VCTRL at lock 0.777 V, 2,483 s of CPU
+at low priority on a machine with one other helper's benches running. The fallback was not run
+whole at ss or ff.
 
 Before the trim, on 0e0be18, tt locked with codes 6, 4, 7 (eight band codes then) after 2.03 us with
 114.7 ps, 9.348 mW and 3,554 s of CPU.
