@@ -78,13 +78,21 @@ The weak-inversion core is quieter on the ring than the beta multiplier was. The
 (``signoff sim signoff/biequad.toml model``) on 789f05f gave these figures at the worst N of each
 corner, against the beta multiplier on 7f4fdf7 at ff.
 
-============================== ========== ========== ==================
-Figure                         tt, N = 8  ff, N = 9  ff, N = 9, 7f4fdf7
-============================== ========== ========== ==================
-fc (MHz)                       0.825      0.993      0.990
-bias jitter (ps)               4.75       3.42       4.46
-jitter in all (ps)             39.68      48.44      48.34
-============================== ========== ========== ==================
+================== ========== ========== ========== ==================
+Figure             tt, N = 8  ss, N = 8  ff, N = 9  ff, N = 9, 7f4fdf7
+================== ========== ========== ========== ==================
+fc (MHz)           0.825      0.806      0.993      0.990
+bias jitter (ps)   4.75       4.34       3.42       4.46
+jitter in all (ps) 39.68      39.66      48.44      48.34
+================== ========== ========== ========== ==================
 
 The total at ff still rises by 0.1 ps, because IB_RING runs 1.1% lower there, which raises K/f and
-with it fc and the modulator's share. Phase margin reads 61.4 deg at tt and 60.4 deg at ff.
+with it fc and the modulator's share. Phase margin reads 61.4 deg at tt, 61.1 deg at ss and 60.4 deg
+at ff.
+
+Mismatch
+--------
+
+With the kit's mismatch on (``MC_MM_SWITCH = 1``, seeds 1 to 30, the bias bench's operating point
+at tt on a scratch copy of 789f05f) IB_RING spread 5.96% (one sigma, 8.75 to 11.14 uA), against
+6.40% for IB_DIV from the beta multiplier. The ring's window rows are judged without mismatch.
