@@ -134,7 +134,8 @@ window_margin (mV)  165.6    173.2    124.6
 
 With the beta multiplier they read +3.57, +1.19 and +6.19% and 167.3, 179.0
 and 107.1 mV (ecd6eec). The model bench on 789f05f still meets bw, pm and
-jitter at tt and ff (39.68 and 48.44 ps, against 48.34 ps at ff on 7f4fdf7).
+jitter at tt, ss and ff (39.68, 39.66 and 48.44 ps, against 48.34 ps at ff
+on 7f4fdf7).
 
 Still open
 ----------
