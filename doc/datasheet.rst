@@ -110,50 +110,50 @@ rows.
      - at most 0.8
      - 0.600
      - 0.509
-     - 0.725
-     - schematic, ring bench, ecd6eec
+     - 0.721
+     - schematic, ring bench, 789f05f
    * - Ring, highest frequency, capacitor bands (GHz)
      - at least 1.2
-     - 1.480
-     - 1.244
-     - 1.779
-     - schematic, ring bench, ecd6eec
+     - 1.479
+     - 1.245
+     - 1.773
+     - schematic, ring bench, 789f05f
    * - Ring, worst band overlap, capacitor bands (%)
      - at least 10
-     - 51.98
-     - 33.37
-     - 63.02
-     - schematic, ring bench, ecd6eec
+     - 52.02
+     - 33.23
+     - 63.39
+     - schematic, ring bench, 789f05f
    * - Ring, overlap of adjacent band codes' inner window ranges (%)
      - at least 0.5
-     - 3.57
-     - 1.19
-     - 6.19
-     - schematic, ring bench, ecd6eec
+     - 3.58
+     - 1.18
+     - 6.30
+     - schematic, ring bench, 789f05f
    * - Ring, lock voltage inside the preset window (mV)
      - at least 60
-     - 167.3
-     - 179.0
-     - 107.1
-     - schematic, ring bench, ecd6eec
+     - 165.6
+     - 173.2
+     - 124.6
+     - schematic, ring bench, 789f05f
    * - Ring, gain spread over VREF_MID plus or minus 0.25 V (%)
      - design target 5
-     - 4.43
-     - 3.61
-     - 5.98
-     - schematic, ring bench, 0e0be18 (before the trim)
+     - 4.49
+     - 3.69
+     - 6.08
+     - schematic, ring bench, 789f05f
    * - Ring swing at CKP and CKN with the divider attached (mV pp, one side)
      - printed only
-     - 196.3
+     - 196.1
      - 207.4
-     - 180.9
-     - schematic, ring bench, 0e0be18 (before the trim)
+     - 180.1
+     - schematic, ring bench, 789f05f
    * - Ring sensitivity to IB_RING (MHz per uA) and bias filter corner (kHz)
      - printed only
-     - 46.2, 12.2
-     - 37.9, 10.6
-     - 52.7, 14.0
-     - schematic, ring bench, 0e0be18 (before the trim)
+     - 46.2, 12.1
+     - 37.9, 10.5
+     - 53.0, 14.0
+     - schematic, ring bench, 789f05f
    * - Divider range in NG mode, codes 1 to 7 (GHz)
      - 0.8 to 1.25
      - 0.6023 to 1.4537
@@ -237,27 +237,27 @@ rows.
    * - Bandwidth fc, lowest and highest over N = 8 to 12 (MHz)
      - 0.75 to 1.25
      - 0.825 to 0.916
-     - 0.807 to 0.840
-     - 0.903 to 0.990
-     - model bench, ab6a4d5
+     - 0.806 to 0.839
+     - 0.907 to 0.993
+     - model bench, 789f05f
    * - Phase margin, lowest over N (deg)
      - at least 55
      - 61.4
      - 61.1
-     - 60.3
-     - model bench, ab6a4d5
+     - 60.4
+     - model bench, 789f05f
    * - Jitter, 10 kHz to 25 MHz against the ideal profile, worst over N (ps rms, an estimate)
      - at most 50
-     - 39.9
-     - 39.8
-     - 48.3
-     - model bench, ab6a4d5
+     - 39.7
+     - 39.7
+     - 48.4
+     - model bench, 789f05f
    * - Spread depth, lowest and highest over N (%)
      - 0.45 to 0.50
      - 0.480 to 0.488
      - 0.481 to 0.487
      - 0.479 to 0.489
-     - model bench, ab6a4d5
+     - model bench, 789f05f
    * - Loop locked, N = 12, NG mode (two-run split)
      - 1
      - 1
@@ -291,11 +291,10 @@ rows.
 
 The first three ring rows judge the eight capacitor bands with the trim off. The window rows judge all
 sixteen band codes between VREF_LO + 60 mV and VREF_HI - 60 mV, and with the trim every code starts
-and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.19% between a band and
+and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.18% between a band and
 its trim code. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
-the model rows are met at tt, ss and ff, and the loop locks at all three. The gain, swing and
-sensitivity rows were last recorded on the ring before the trim (0e0be18), with the same capacitor
-bands.
+the model rows are met at tt, ss and ff, and the loop locks at all three. The gain spread at ff
+(6.08%) is over its design target of 5%.
 
 The divider's search points are taken with code 4 at each capacitor band's bottom (VREF_LO, trim off)
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
@@ -313,21 +312,21 @@ samples, 13 are still over 3 deg. ``make quad-corners`` on d1d8ba4 gave 4.84 deg
 samples under 47.5%) and 53.11% at ff (5 samples over 52.5%) (doc/design_notes/cmldiv-quadrature-mismatch.rst).
 
 The specification's ranges also allow corners that pair devices and passives the other way, which the
-locked corners do not. ``make crossings-ring`` runs the ring and bias benches at four of them (ring of
-ecd6eec). The window rows are met at ss_cold (+4.31%, 160.6 mV), ff_hot (+0.98%, 110.4 mV) and
-ff_high_rc (+6.96%, 190.3 mV), but not at ss devices with low R and C (125 C, 1.71 V), where they
-read -1.74% and -81.2 mV. IB_RING runs 17.15 uA there, and with low capacitors band code 0 already
-runs 0.810 GHz at VREF_LO + 60 mV, so N = 8 at the spread's bottom (0.796 GHz) would lock 81 mV under
-VREF_LO. A trim that only raises the frequency cannot reach it. The lowest frequency, the highest
-frequency and the band overlap hold at all four crossings (0.787 GHz and 24.7% at ss with low R and
-C). This case stays on the pending list (doc/design_notes/ring-crossing-corners.rst).
+locked corners do not. ``make crossings-ring`` runs the ring and bias benches at four of them, kept in
+signoff/crossings.toml. With IB_RING from its own weak-inversion core (789f05f) the window rows are
+met at all four: ss_cold (+3.13%, 136.2 mV), ff_hot (+1.88%, 156.2 mV), ss devices with low R and C
+at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). The beta multiplier's
+current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0
+started at 0.810 GHz, above the 0.796 GHz that N = 8 needs at the spread's bottom. The new core runs
+13.03 uA there and within 1.1% of the beta multiplier at the locked corners
+(doc/design_notes/ring-crossing-corners.rst, bias-ring-core.rst).
 
 Calibration
 -----------
 
 At each corner the model bench runs the logic's own calibration (the RTL in Icarus under cocotb) from
 reset against the time-domain model built from that corner's block measurements. The codes it picked
-(band code, NG code, ICP code) are these (model bench, ab6a4d5).
+(band code, NG code, ICP code) are these (model bench, ab6a4d5, and the same on 789f05f).
 
 .. list-table::
    :header-rows: 1
@@ -440,9 +439,9 @@ from their benches (not in the sign-off configuration), the rest from the sign-o
      - Budget (mW)
      - Condition
    * - bias
-     - 0.14
+     - 0.15
      - 0.4
-     - bias bench
+     - bias bench, 789f05f
    * - pfd
      - 0.06
      - 0.2
@@ -490,7 +489,8 @@ signoff/pending lists every open item with its reason and best figure. These are
 * The divider with its NG cell is not drawn. The div and quad rows are judged on the schematic with
   estimated wire loads until it is, and the analog configuration with its row on the drawn divider
   and the planted fault of a missing contact on the NG tail come with the layout.
-* At the crossing corner of ss devices with low R and C the ring's window rows miss (-1.74%,
-  -81.2 mV), as described under Performance. No row holds this corner, because the locked corners
-  tie process and passives together, and ``make crossings-ring`` reruns it.
 * ``make fallback-full`` has been run at tt only.
+* The window rows are judged without mismatch. Over 30 seeds at tt IB_RING spreads 5.96% (one sigma),
+  and at ff band code 0 starts at 0.781 GHz, 1.9% under the 0.796 GHz that N = 8 needs at the
+  spread's bottom. One sigma more IB_RING moves it up about 2.5%, so that margin is thin
+  (doc/design_notes/bias-ring-core.rst).

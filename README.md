@@ -30,18 +30,18 @@ bench at one corner, on the commit named beside it. doc/datasheet.rst has the fu
 
 | Row | Limit | tt | ss | ff | Source, bench, commit |
 |---|---|---|---|---|---|
-| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.600 to 1.480 | 0.509 to 1.244 | 0.725 to 1.779 | schematic, ring, ecd6eec |
-| Band overlap (%) | at least 10 | 51.98 | 33.37 | 63.02 | schematic, ring, ecd6eec |
-| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.57 | 1.19 | 6.19 | schematic, ring, ecd6eec |
-| Lock voltage inside the preset window (mV) | at least 60 | 167.3 | 179.0 | 107.1 | schematic, ring, ecd6eec |
+| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.600 to 1.479 | 0.509 to 1.245 | 0.721 to 1.773 | schematic, ring, 789f05f |
+| Band overlap (%) | at least 10 | 52.02 | 33.23 | 63.39 | schematic, ring, 789f05f |
+| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.58 | 1.18 | 6.30 | schematic, ring, 789f05f |
+| Lock voltage inside the preset window (mV) | at least 60 | 165.6 | 173.2 | 124.6 | schematic, ring, 789f05f |
 | Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6023 to 1.4537 | 0.5992 to 1.3265 | 0.742 to 1.457 | schematic, div (ring-driven), tt and ss 30c60e1 with the loads of bd8aa59, ff 0de91c3 |
 | Quadrature error, 30 samples (deg) | at most 3 | 4.72 (missed) | 4.84 (missed) | 5.02 (missed) | schematic, quad (ring-driven), tt bd8aa59, ss and ff `make quad-corners` on d1d8ba4 |
 | Buffered duty, 30 samples (%) | 47.5 to 52.5 | 47.64 to 52.04 | 47.02 to 51.11 (missed) | 48.22 to 53.11 (missed) | schematic, quad, as above |
 | MMD ratio errors | 0 | 0 | 0 | 0 | schematic, mmd, 72f0dcf |
-| Bandwidth (MHz) | 0.75 to 1.25 | 0.825 to 0.916 | 0.807 to 0.840 | 0.903 to 0.990 | model, ab6a4d5 |
-| Phase margin (deg) | at least 55 | 61.4 | 61.1 | 60.3 | model, ab6a4d5 |
-| Jitter, an estimate (ps rms) | at most 50 | 39.9 | 39.8 | 48.3 | model, ab6a4d5 |
-| Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, ab6a4d5 |
+| Bandwidth (MHz) | 0.75 to 1.25 | 0.825 to 0.916 | 0.806 to 0.839 | 0.907 to 0.993 | model, 789f05f |
+| Phase margin (deg) | at least 55 | 61.4 | 61.1 | 60.4 | model, 789f05f |
+| Jitter, an estimate (ps rms) | at most 50 | 39.7 | 39.7 | 48.4 | model, 789f05f |
+| Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, 789f05f |
 | Lock in NG mode | locked | locked | locked | locked | loop (two-run split), tt and ff 217150d, ss ab6a4d5 |
 | Model against transistor cycles (%) | at most 20 | 4.4 | 6.4 | 1.9 | loop, tt and ff 217150d, ss ab6a4d5 |
 | Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.153 | 9.321 | 9.843 | loop, tt and ff 217150d, ss ab6a4d5 |
@@ -50,9 +50,9 @@ bench at one corner, on the commit named beside it. doc/datasheet.rst has the fu
 
 With the coarse trim the sixteen band codes overlap inside the preset window at tt, ss and ff, so the
 calibration finds a band code for every N from 8 to 12 at every corner, and the loop locks at all
-three. At the crossing corner of ss devices with low R and C (125 C, 1.71 V), which the locked corners
-do not hold, the ring still runs too fast at the bottom of the window and misses the window rows
-(-1.74%, -81.2 mV, `make crossings-ring` on ecd6eec). The quadrature error misses with the ring's
+three. IB_RING has its own weak-inversion core, so the window rows also hold at the crossing corners
+of the specification's ranges, including ss devices with low R and C (+1.39%, 110.3 mV,
+`make crossings-ring` on 789f05f). The quadrature error misses with the ring's
 own drive of about 0.22 V pp a side, because offsets in the divider's clock devices turn into timing
 error. With wider divider loads the duty rows hold at tt, and miss at ss (47.02%) and ff (53.11%) in
 `make quad-corners` on d1d8ba4. The divider is not drawn yet and the OpenROAD flow on the
