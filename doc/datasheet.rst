@@ -187,14 +187,14 @@ rows.
      - schematic, div bench, as above
    * - Quadrature error at 600 MHz, worst of 30 samples (deg)
      - at most 3
-     - 4.72 (missed)
+     - 9.47 (missed)
      - 4.84 (missed)
      - 5.02 (missed)
-     - schematic, quad bench driven by the ring, seeds 1 to 30; tt bd8aa59, ss and ff ``make
+     - schematic, quad bench driven by the ring, seeds 1 to 30; tt 0b294ca, ss and ff ``make
        quad-corners`` on d1d8ba4
    * - Buffered duty cycle at 600 MHz, 30 samples (%)
      - 47.5 to 52.5
-     - 47.64 to 52.04
+     - 47.84 to 52.11
      - 47.02 to 51.11 (missed)
      - 48.22 to 53.11 (missed)
      - schematic, quad bench, as above
@@ -305,9 +305,10 @@ divider's clock devices turn into timing error at the slow clock crossing. In on
 fell from 6.80 to 0.56 deg with the mismatch of the clock devices and the bias replica removed, while
 the ring's stages hardly matter, because the coupling capacitors remove the DC part of their offsets.
 Wider divider loads (bd8aa59) cut the load resistors' mismatch from about 1.7 to 0.7%. With them and
-the ring's trim the buffered duty holds at tt (47.64 to 52.04%), with little margin at the top,
-because an earlier run of the same loads, whose random draws differ, reached 52.80%. Of the 30
-samples, 13 are still over 3 deg. ``make quad-corners`` on d1d8ba4 gave 4.84 deg at worst at ss (10 of
+the ring's trim the buffered duty holds at tt (47.84 to 52.11% on 0b294ca), with little margin at
+the top, because an earlier run of the same loads, whose random draws differ, reached 52.80%. Of the
+30 samples, 9 are still over 3 deg, and the worst reads 9.47 deg (rms 3.61 deg). Every netlist change
+draws new random values, and on bd8aa59 the same bench gave 4.72 deg (rms 2.86 deg). ``make quad-corners`` on d1d8ba4 gave 4.84 deg at worst at ss (10 of
 30 samples over 3 deg) and 5.02 deg at ff (14 over), and the duty misses there: 47.02% at ss (3
 samples under 47.5%) and 53.11% at ff (5 samples over 52.5%) (doc/design_notes/cmldiv-quadrature-mismatch.rst).
 
@@ -479,8 +480,8 @@ Open items
 
 signoff/pending lists every open item with its reason and best figure. These are still open:
 
-* The quadrature error misses with the ring's own drive, 4.72 deg at worst at tt against 3 (rms
-  2.86 deg, bd8aa59). Of three sizing attempts the best, with clock devices and coupling capacitors
+* The quadrature error misses with the ring's own drive, 9.47 deg at worst at tt against 3 (rms
+  3.61 deg, 0b294ca; 4.72 deg and rms 2.86 deg on bd8aa59, whose random draws differ). Of three sizing attempts the best, with clock devices and coupling capacitors
   of twice the area, gave 4.97 deg with 66% more input capacitance on the ring. About twice the
   ring's swing at the divider's input is needed and has not been tried yet
   (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt with the wider loads,

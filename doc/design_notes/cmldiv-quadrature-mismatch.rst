@@ -219,6 +219,16 @@ so duty_low and duty_high hold there (run q4). The ring's new devices shift
 the kit's random draws, so these samples are not run q2's. With 52.80% in
 run q2 and 52.04% here, duty_high holds with little margin.
 
+IB_RING's own core (789f05f) adds devices to the bias block and so draws new
+values again. On commit 0b294ca's tree the 30 samples give a worst quadrature
+error of 9.47 deg (sample 8, RMS 3.61, 9 over 3 deg) and buffered duty from
+47.84 (sample 28) to 52.11% (sample 5), so the duty rows still hold
+(``signoff sim signoff/biequad.toml quad --corner tt -j 7``, 28.6 CPU
+minutes). Sample 8 skews its rising edges by 11.0 deg and its falling edges
+by only 1.5 deg. The RMS moved from 2.86 to 3.61 deg with the draws alone,
+which is about twice the standard error of an RMS over 30 samples, so the
+worst of 30 is a poor guide to the spread.
+
 Attempt 3 is there to show what the clock devices cost. Twice their area
 brings the RMS error from 2.83 to 2.36 deg, less than the factor of 1.4 that
 their offset alone would give, and loads the ring with 66% more

@@ -35,8 +35,8 @@ bench at one corner, on the commit named beside it. doc/datasheet.rst has the fu
 | Band codes' overlap inside the preset window (%) | at least 0.5 | 3.58 | 1.18 | 6.30 | schematic, ring, 789f05f |
 | Lock voltage inside the preset window (mV) | at least 60 | 165.6 | 173.2 | 124.6 | schematic, ring, 789f05f |
 | Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6023 to 1.4537 | 0.5992 to 1.3265 | 0.742 to 1.457 | schematic, div (ring-driven), tt and ss 30c60e1 with the loads of bd8aa59, ff 0de91c3 |
-| Quadrature error, 30 samples (deg) | at most 3 | 4.72 (missed) | 4.84 (missed) | 5.02 (missed) | schematic, quad (ring-driven), tt bd8aa59, ss and ff `make quad-corners` on d1d8ba4 |
-| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 47.64 to 52.04 | 47.02 to 51.11 (missed) | 48.22 to 53.11 (missed) | schematic, quad, as above |
+| Quadrature error, 30 samples (deg) | at most 3 | 9.47 (missed) | 4.84 (missed) | 5.02 (missed) | schematic, quad (ring-driven), tt 0b294ca, ss and ff `make quad-corners` on d1d8ba4 |
+| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 47.84 to 52.11 | 47.02 to 51.11 (missed) | 48.22 to 53.11 (missed) | schematic, quad, as above |
 | MMD ratio errors | 0 | 0 | 0 | 0 | schematic, mmd, 72f0dcf |
 | Bandwidth (MHz) | 0.75 to 1.25 | 0.825 to 0.916 | 0.806 to 0.839 | 0.907 to 0.993 | model, 789f05f |
 | Phase margin (deg) | at least 55 | 61.4 | 61.1 | 60.4 | model, 789f05f |
