@@ -86,12 +86,13 @@ set num_threads=1
 
 * VCTRL search for a 1.2 GHz ring: step the band at VREF_MID until the
 * frequency crosses the target, then secant steps on VCTRL, 12 ns runs.
-* The trim stays off unless band 7 falls short.
+* The trim stays off unless band 7 falls short. The walk starts at band 5,
+* which runs under 1.2 GHz at tt and ss, to save a run there.
 * State lives in the const plot, which survives each run's destroy.
 setplot const
 let vsup = supply
 let ftarget = 1.2e9
-let band = 4
+let band = 5
 let trim = 0
 let vc = 0.5*vsup
 let direction = 0
