@@ -85,8 +85,8 @@ sizing: venv
 	$(PYTHON) sizing/gmid.py
 
 # ring and bias benches once at the crossings of the specified ranges (not run in CI)
-# signoff/crossings.toml includes our configuration and adds the four corners.
-CROSSING_CONFIG := signoff/crossings.toml
+# benches/crossings.toml includes our configuration and adds the four corners.
+CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := build/crossings-ring
 CROSSING_CORNERS := ss_cold ff_hot ss_low_rc ff_high_rc
 

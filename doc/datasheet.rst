@@ -314,7 +314,7 @@ samples under 47.5%) and 53.11% at ff (5 samples over 52.5%) (doc/design_notes/c
 
 The specification's ranges also allow corners that pair devices and passives the other way, which the
 locked corners do not. ``make crossings-ring`` runs the ring and bias benches at four of them, kept in
-signoff/crossings.toml. With IB_RING from its own weak-inversion core (789f05f) the window rows are
+benches/crossings.toml. With IB_RING from its own weak-inversion core (789f05f) the window rows are
 met at all four: ss_cold (+3.13%, 136.2 mV), ff_hot (+1.88%, 156.2 mV), ss devices with low R and C
 at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). The beta multiplier's
 current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0

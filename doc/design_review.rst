@@ -147,7 +147,7 @@ until it is.
        under VREF_LO and at ss N = 12 locked 26 mV under VREF_HI.
      - The ring bench prints the least distance of each N's lock voltage from the nearer threshold.
      - Row window_margin (ring.window_margin_mv, at least 60 mV) at every corner, and ``make
-       crossings-ring`` at the crossing corners of signoff/crossings.toml, where every crossing meets it
+       crossings-ring`` at the crossing corners of benches/crossings.toml, where every crossing meets it
        since IB_RING got its own core (789f05f, doc/design_notes/ring-crossing-corners.rst).
    * - R18
      - serious

@@ -44,7 +44,7 @@ and the start node to VSS, as in the beta multiplier.
 Figures
 -------
 
-Bias bench (``signoff sim signoff/crossings.toml bias``) on commit 789f05f, against the beta
+Bias bench (``signoff sim benches/crossings.toml bias``) on commit 789f05f, against the beta
 multiplier on 7f4fdf7. Every run gave ``started = 1``, ``stopped = 1`` and ``released = 1``.
 
 =========== ========= ============= ============= ===========

@@ -45,7 +45,7 @@ targets, and their figures are not part of this note.
 Running them
 ------------
 
-The corners are kept in signoff/crossings.toml, which includes signoff/biequad.toml and adds the
+The corners are kept in benches/crossings.toml, which includes signoff/biequad.toml and adds the
 PFD and bias benches, because the sign-off configuration does not list them. The crossings targets
 run single benches there with ``signoff sim``, never the whole configuration, so each run judges
 the rows of its own bench at the crossing corner. signoff sets the corner's

@@ -42,7 +42,7 @@ coarse trim of commit ecd6eec adds the sixteen band codes, which the window
 figures now judge, and the ring's own reference of commit 789f05f brings the
 window rows in at ss_low_rc.
 
-The figures below are from ``signoff sim signoff/crossings.toml ring`` at each
+The figures below are from ``signoff sim benches/crossings.toml ring`` at each
 corner on commit 789f05f, which is what ``make crossings-ring`` runs.
 
 =========== ======== ======== ======= ======== ======== ====== ====== =====
