@@ -104,6 +104,8 @@ shell iverilog -g2012 -s mmd_ratios -o mmd_ratios.vvp $ROOT/benches/mmd_ratios.s
 shell vvp -n mmd_ratios.vvp
 
 * 50 steps a cycle at 600 MHz
+save v(ckin400) v(fb400) v(ratio3_400) v(ratio2_400) v(ratio1_400) v(ratio0_400) i(vmmd400) v(vddmmd400)
+save v(ckin600) v(fb600) v(ratio3_600) v(ratio2_600) v(ratio1_600) v(ratio0_600) i(vmmd600) v(vddmmd600)
 tran 10p 0.56u 0 33p
 
 wrdata mmd_400.txt v(ckin400) v(fb400) v(ratio3_400) v(ratio2_400) v(ratio1_400) v(ratio0_400)

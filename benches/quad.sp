@@ -171,7 +171,7 @@ let trim_found = const.trim
 echo "ring at $&fring GHz in band $&band_found, trim $&trim_found, with VCTRL $&vctrl_found V"
 
 * main run
-save all
+save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(clki) v(clkq) v(fbi) v(fbq) v(oe) i(vmeter_buf)
 tran 10p 37n 0 10p
 
 let vsup = const.vsup

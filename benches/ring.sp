@@ -76,6 +76,7 @@ meas ac corner when filter_db=-3
 echo "$&corner" > ring_filter.txt
 
 * sensitivity to IB_RING, band 4 at VREF_MID
+save v(ckp) v(ckn) v(ib_ring) i(vring)
 alter vcode2 dc = $&supply
 alter vctrl dc = $preset_mid
 foreach test -0.5e-6 0.5e-6
