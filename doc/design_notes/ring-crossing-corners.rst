@@ -134,8 +134,7 @@ window_margin (mV)  165.6    173.2    124.6
 
 With the beta multiplier they read +3.57, +1.19 and +6.19% and 167.3, 179.0
 and 107.1 mV (ecd6eec). The model bench on 789f05f still meets bw, pm and
-jitter at tt, ss and ff (39.68, 39.66 and 48.44 ps, against 48.34 ps at ff
-on 7f4fdf7).
+jitter at tt, ss and ff (bias-ring-core.rst gives its figures).
 
 Still open
 ----------
@@ -143,6 +142,8 @@ Still open
 The gain spread over VREF_MID plus or minus 0.25 V exceeds its 5% design
 target at ss_cold (5.8%), ss_low_rc (6.0%) and ff_high_rc (6.6%), where the
 control mirror bends at the low end of the window. The swing falls to 140 mV
-a side at ss_cold, which the divider must still follow. No row holds the
-passives crossings, because the locked corners tie process and passives
-together and a corner added to our configuration would run every row there.
+a side at ss_cold, which the divider must still follow. The sign-off
+configuration cannot hold the passives crossings, because the locked corners
+tie process and passives together and a corner added there would run every
+row at it. benches/crossings.toml adds the four corners instead, and ``make
+crossings-ring`` judges the ring's rows at each of them.
