@@ -104,7 +104,9 @@ crossings-ring: venv
 
 # divider at the crossings of the specified ranges (not run in CI)
 DIV_CROSSINGS := build/crossings-div
-DIV_CROSSING_CORNERS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
+comma := ,
+space := $(subst ,, )
+DIV_CROSSING_CORNERS := $(subst $(space),$(comma),$(CROSSING_CORNERS))
 JOBS ?= 2
 
 .PHONY: crossings-div quad-corners
@@ -131,7 +133,7 @@ CROSSINGS_BENCHES := pfd pump pump_dc mmd quad
 crossings:
 	mkdir -p $(CROSSINGS_BLOCKS)
 	status=0; \
-	for corner in ss_cold ff_hot ss_low_rc ff_high_rc; do \
+	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSINGS_BENCHES); do \
 	    run=$(CROSSINGS_BLOCKS)/$$bench-$$corner; \
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out $$run \
