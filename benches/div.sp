@@ -2,6 +2,9 @@ div: divide-by-2 range over the NG codes and the fallback, driven by the three-s
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include analog/bias.spice
 .include analog/ring.spice
+.include analog/ringstage.spice
+.include analog/coil.spice
+.include analog/cml2cmos.spice
 .option num_threads=1 method=trap
 
 .csparam supply={vdd}
