@@ -13,7 +13,22 @@ export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 .PHONY: all venv rtl test pytest logic logic-bench synth signoff lock-plot loop-full fallback-full phase-noise-plot sizing crossings-ring clean
 
 # The loop and mmd decks compile their own logic images in their run folders.
-all: rtl
+all: rtl layout
+
+# divider layout, drawn by Magic's device generators
+.PHONY: layout layout-plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cmldiv.gds
+
+build/layout/cmldiv.gds: layout/cmldiv.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmldiv.tcl < /dev/null > build/layout/cmldiv.log 2>&1
+	test -s $@
+
+layout-plot: build/layout/cmldiv.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/cmldiv_layout.png
 
 # logic testbench image
 rtl: build/logic/tb_modulator.vvp

@@ -95,28 +95,4 @@ XQMR1 QT1 IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=9.
 XQSW2 SQNG NG2 QT2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XQMR2 QT2 IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 
-* wire loads
-CwCKP CKP VSS 3f $ wire, est.
-CwCKN CKN VSS 3f $ wire, est.
-CwGCKP GCKP VSS 4f $ wire, est.
-CwGCKN GCKN VSS 4f $ wire, est.
-CwVBCK VBCK VSS 2f $ wire, est.
-CwVBS VBS VSS 1f $ wire, est.
-CwVTAIL VTAIL VSS 3f $ wire, est.
-CwTI TI VSS 3f $ wire, est.
-CwTQ TQ VSS 3f $ wire, est.
-CwIP IP VSS 5f $ wire, est.
-CwIN IN VSS 5f $ wire, est.
-CwQP QP VSS 5f $ wire, est.
-CwQN QN VSS 5f $ wire, est.
-CwMIP MIP VSS 3f $ wire, est.
-CwMIN MIN VSS 3f $ wire, est.
-CwMQP MQP VSS 3f $ wire, est.
-CwMQN MQN VSS 3f $ wire, est.
-CwSIT SIT VSS 2f $ wire, est.
-CwSIH SIH VSS 2f $ wire, est.
-CwSQT SQT VSS 2f $ wire, est.
-CwSQH SQH VSS 2f $ wire, est.
-CwSING SING VSS 2f $ wire, est.
-CwSQNG SQNG VSS 2f $ wire, est.
 .ends cmldiv
