@@ -17,12 +17,12 @@ proc via1 {x y} {
 
 proc via2 {x y} {
   rect m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-  rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  rect m3 [expr {$x-0.2}] [expr {$y-0.17}] [expr {$x+0.2}] [expr {$y+0.17}]
   rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
 proc via3 {x y} {
-  rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  rect m3 [expr {$x-0.2}] [expr {$y-0.17}] [expr {$x+0.2}] [expr {$y+0.17}]
   rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
   rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
@@ -38,9 +38,9 @@ proc device_cell {type args} {
   return $cells($key)
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
   box values 0 0 0 0
-  getcell $cell child 0 0 parent [um $x] [um $y]
+  getcell $cell $orientation child 0 0 parent [um $x] [um $y]
 }
 
 # Pins wait in a list until the channels are known: net, x, y, side of the row.
@@ -134,7 +134,8 @@ proc res {type l x y top_net bottom_net {top_side up} {bottom_side down}} {
 }
 
 # Channel of horizontal metal3 tracks, one slot a track, bottom up. A slot
-# may hold two nets whose pins lie on opposite halves.
+# may hold two nets whose pins lie on opposite halves, or none, which keeps
+# the two sides of a fast pair apart.
 proc channel {name base slots} {
   global track
   set index 0
@@ -169,10 +170,9 @@ proc riser {net x args} {
   rect m4 [expr {$x-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x+0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# metal2 jumper between two tracks of one channel
+# metal2 jumper between two tracks of one channel, without its contact on the first
 proc jumper {chan from to x} {
   global track
-  via2 $x $track($chan,$from)
   via2 $x $track($chan,$to)
   rect m2 [expr {$x-0.1}] $track($chan,$from) [expr {$x+0.1}] $track($chan,$to)
   extend $chan $from $x
@@ -207,7 +207,7 @@ set halves {
   1 {IP QP IN QN QP IN QN IP MIP MQP MIN MQN SIT SQT SIH SQH TI TQ
      SING SQNG SING_DAC SQNG_DAC IT0 QT0 IT1 QT1 IT2 QT2 GCKP GCKN GCKN GCKP}
 }
-set edge 21.0
+set edge 26.2
 
 # bias row
 set chan_y 0
@@ -255,7 +255,7 @@ via1 $vdd_tap [expr {$base + 5.31}]
 rail [expr {$base + 5.31}] $pfet_left [expr {$pfet_left + 2*(1.86+1.86+1.215+1.215)}]
 pin VDD $vdd_tap [expr {$base + 5.31}] up
 
-set top [channel Z [expr {$base + 9.04 + 0.6}] {PB IB VTAIL FB1 FB2 FB3 VBCK VBS VDD}]
+set top [channel Z [expr {$base + 9.04 + 0.6}] {PB IB VTAIL FB1 FB2 FB3 VBS VDD VBCK}]
 
 # tail row
 set base [expr {$top + 0.6}]
@@ -266,7 +266,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
-set top [channel A [expr {$base + 11.26 + 0.6}] {VTAIL {TI TQ} GCKP GCKN}]
+set top [channel A [expr {$base + 11.26 + 0.6}] {VTAIL {TI TQ} GCKP {} GCKN}]
 
 # clock row
 set base [expr {$top + 0.6}]
@@ -284,7 +284,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 3.57}] -$edge $edge
-set top [channel B [expr {$base + 3.57 + 0.6}] {{TI TQ} {SIT SQT} {SIH SQH} {IN QN} {IP QP}}]
+set top [channel B [expr {$base + 3.57 + 0.6}] {{TI TQ} {SIT SQT} {SIH SQH} {IN QN} {} {IP QP}}]
 
 # data and hold pairs, common centroid
 set base [expr {$top + 0.6}]
@@ -298,7 +298,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
-set top [channel C [expr {$base + 4.57 + 0.6}] {QN QP IP IN {MIP MQP} {MIN MQN} NG0 NG1 NG2}]
+set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} QP {} IP {} IN {MIP MQP} NG0 {MIN MQN} NG1 NG2}]
 
 # negative-gm pair and its tail switches
 set base [expr {$top + 0.6}]
@@ -314,8 +314,8 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 2.57}] -$edge $edge
-set top [channel D1 [expr {$base + 2.57 + 0.6}] {{SING SQNG} {SING_DAC SQNG_DAC} {MIN MQN} {MIP MQP} {IT0 QT0} {IT1 QT1} {IT2 QT2}}]
-set top [channel D2 $top {{MIN MQN} {MIP MQP}}]
+set top [channel D1 [expr {$base + 2.57 + 0.6}] {{SING SQNG} {SING_DAC SQNG_DAC} {MIN MQN} {IT0 QT0} {MIP MQP} {IT1 QT1} {IT2 QT2}}]
+set top [channel D2 $top {{MIN MQN} {} {MIP MQP}}]
 
 # tail mirrors and loads
 set base [expr {$top + 0.6}]
@@ -340,17 +340,24 @@ set chip_top [expr {$top + 0.6}]
 rect m1 -$edge 0 [expr {-$edge - 1.5}] $chip_top
 rect m1 $edge 0 [expr {$edge + 1.5}] $chip_top
 
-# clock coupling capacitors and their bias resistors, mirrored
+# Clock coupling capacitors and their bias resistors, mirrored, next to the
+# clock rows to keep the gate lines short. Each bias resistor is two series
+# halves, so that it fits the height of the tail row.
 set clock_track $track(A,GCKP)
-foreach side {-1 1} clock {GCKP GCKN} {
-  set cap_x [expr {$side*($edge + 2.0 + 3.93)}]
-  place [device_cell cap_mim_m3_1 w 6 l 6] $cap_x $clock_track
-  extend A $clock $cap_x
-  set res_x [expr {$side*($edge + 2.0 + 7.86 + 1.5)}]
-  set res_y [expr {$clock_track - 10.7}]
+set cap_y [expr {($track(A,GCKP) + $track(A,GCKN))/2}]
+foreach side {-1 1} clock {GCKP GCKN} orientation {h 0} {
   set row {up A down Z}
-  res res_high_po_0p35 17.5 $res_x $res_y $clock VBCK
-  rail [expr {$res_y - 11.395}] $res_x [expr {$side*$edge}]
+  set res_y [expr {$clock_track - 6.22}]
+  set near [expr {$side*15.38}]
+  set far [expr {$side*16.86}]
+  res res_high_po_0p35 8.75 $near $res_y $clock -
+  res res_high_po_0p35 8.75 $far $res_y VBCK - down
+  rect m1 $near [expr {$res_y - 5.44}] $far [expr {$res_y - 5.2}]
+  rail [expr {$res_y - 7.02}] $near [expr {$side*$edge}]
+  rail [expr {$res_y + 7.02}] $near $far
+  set cap_x [expr {$side*21.93}]
+  place [device_cell cap_mim_m3_1 w 6 l 6] $cap_x $cap_y $orientation
+  extend A $clock $cap_x
 }
 
 # risers on the centre line
@@ -360,11 +367,15 @@ foreach net {VTAIL IB NG0 NG1 NG2 VBCK VDD} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} c
 
 # risers and the negative-gm tail jumper of each half
 foreach {side netmap} $halves {
-  foreach net {TI IP IN MIP MIN IT0 IT1 IT2} d {3.2 4.0 4.8 5.6 6.4 7.2 8.0 8.8} chans {{A B} {B C} {B C} {C D1 D2} {C D1 D2} {D1 E} {D1 E} {D1 E}} {
+  foreach net {TI IP MIP IN MIN IT0 IT1 IT2} d {3.2 4.0 4.8 5.6 6.4 7.2 8.0 8.8} chans {{A B} {B C} {C D1 D2} {B C} {C D1 D2} {D1 E} {D1 E} {D1 E}} {
     riser [n $net] [expr {$side*$d}] {*}$chans
   }
   jumper D1 [n SING] [n SING_DAC] [expr {$side*4*$pitch}]
 }
+
+# negative-gm tail contacts
+via2 [expr {-4*$pitch}] $track(D1,SING)
+via2 [expr {4*$pitch}] $track(D1,SQNG)
 
 # pins down to their tracks
 foreach entry $pins {
@@ -382,7 +393,7 @@ foreach key [array names span] {
     set high [expr {$low + 0.6}]
   }
   set ty $track($chan,$net)
-  rect m3 [expr {$low-0.2}] [expr {$ty-0.2}] [expr {$high+0.2}] [expr {$ty+0.2}]
+  rect m3 [expr {$low-0.2}] [expr {$ty-0.17}] [expr {$high+0.2}] [expr {$ty+0.17}]
 }
 
 # wide supply strap
@@ -397,8 +408,8 @@ foreach {name chan} {IP C IN C QP C QN C MIP D2 MIN D2 MQP D2 MQN D2 NG2 C NG1 C
   lassign $span($chan,$name) low high
   port_label $name m3 [expr {($low + $high)/2}] $track($chan,$name)
 }
-port_label CKP m4 [expr {-($edge + 2.0 + 3.93) - 0.7}] $clock_track
-port_label CKN m4 [expr {($edge + 2.0 + 3.93) - 0.7}] $clock_track
+port_label CKP m4 -21.93 $cap_y
+port_label CKN m4 21.93 $cap_y
 port_label VDD m3 0 $track(E,VDD)
 port_label VSS m1 [expr {-$edge - 0.75}] [expr {$chip_top/2}]
 
