@@ -266,7 +266,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
-set top [channel A [expr {$base + 11.26 + 0.6}] {VTAIL {TI TQ} GCKP {} GCKN}]
+set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL {} GCKP {} GCKN}]
 
 # clock row
 set base [expr {$top + 0.6}]
@@ -275,30 +275,30 @@ set clock_y [expr {$base + 1.785}]
 foreach {side netmap} $halves {
   for {set col 0} {$col < 8} {incr col} {
     set d [expr {($col + 0.5)*$pitch}]
-    if {$col < 2} {
-      half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIT} GCKP
-    } else {
+    if {$col < 6} {
       half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIH} GCKN
+    } else {
+      half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIT} GCKP
     }
   }
 }
 rail $base -$edge $edge
 rail [expr {$base + 3.57}] -$edge $edge
-set top [channel B [expr {$base + 3.57 + 0.6}] {{TI TQ} {SIT SQT} {SIH SQH} {IN QN} {} {IP QP}}]
+set top [channel B [expr {$base + 3.57 + 0.6}] {{TI TQ} {SIT SQT} {SIH SQH} {} {IN QN} {} {IP QP}}]
 
 # data and hold pairs, common centroid
 set base [expr {$top + 0.6}]
 set row {up C down B}
 set pair_y [expr {$base + 2.285}]
 foreach {side netmap} $halves {
-  foreach col {0 1 2 3 4 5 6 7} drain {IN IP IP IN IN IP IP IN} gate {QN QP QP QN IP IN IN IP} {
-    set source [expr {$col < 4 ? "SIT" : "SIH"}]
+  foreach col {0 1 2 3 4 5 6 7} drain {IN IP IP IN IN IP IP IN} gate {IP IN IN IP QN QP QP QN} {
+    set source [expr {$col < 4 ? "SIH" : "SIT"}]
     half_mos nfet_01v8_lvt 3 0.15 1 [expr {($col + 0.5)*$pitch}] $pair_y up [list $source $drain] $gate
   }
 }
 rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
-set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} QP {} IP {} IN {MIP MQP} NG0 {MIN MQN} NG1 NG2}]
+set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} QP {} IP {} IN NG0 {MIP MQP} NG1 {MIN MQN} NG2}]
 
 # negative-gm pair and its tail switches
 set base [expr {$top + 0.6}]
