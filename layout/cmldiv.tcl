@@ -179,6 +179,16 @@ proc jumper {chan from to x} {
   extend $chan $to $x
 }
 
+# metal2 link between two tracks of one channel
+proc link {chan from to x} {
+  global track
+  via2 $x $track($chan,$from)
+  via2 $x $track($chan,$to)
+  rect m2 [expr {$x-0.1}] $track($chan,$from) [expr {$x+0.1}] $track($chan,$to)
+  extend $chan $from $x
+  extend $chan $to $x
+}
+
 # net names of the current latch half
 proc n {name} {
   global netmap
@@ -207,7 +217,7 @@ set halves {
   1 {IP QP IN QN QP IN QN IP MIP MQP MIN MQN SIT SQT SIH SQH TI TQ
      SING SQNG SING_DAC SQNG_DAC IT0 QT0 IT1 QT1 IT2 QT2 GCKP GCKN GCKN GCKP}
 }
-set edge 26.2
+set edge 24.4
 
 # bias row
 set chan_y 0
@@ -217,7 +227,7 @@ set row {up Z down Y}
 set x -17.8
 foreach {kind width} {
   bcap 1.715 gap 0.3 bref 1.215 btail 1.86 gap 1.5 bckleg 1.86 bleg 1.86 bdiode 1.215 bfall 1.215 gap 0.3
-  bsw2 0.79 bsw1 0.79 bsw0 0.79 gap 1.5 bckrep 0.79 gap 0.3 bckres_a 0.74 bckres_b 0.74
+  bsw2 0.79 bsw1 0.79 bsw0 0.79 gap 1.5 bckrep 0.79 gap 0.3 bckres 0.74
 } {
   set x [expr {$x + $width}]
   switch $kind {
@@ -232,12 +242,7 @@ foreach {kind width} {
     bsw1   { mos pfet_01v8 2 0.15 1 $x [expr {$base+1.83}] down {FB2 FB3} NG1 }
     bsw0   { mos pfet_01v8 2 0.15 1 $x [expr {$base+1.83}] down {FB3 VTAIL} NG0 }
     bckrep { mos nfet_01v8_lvt 2 0.15 1 $x [expr {$base+1.785}] down {VBS VBCK} VBCK }
-    bckres_a { res res_high_po_0p35 3.75 $x [expr {$base+4.52}] VBS - }
-    bckres_b {
-      res res_high_po_0p35 3.75 $x [expr {$base+4.52}] VSS -
-      rect m1 [expr {$x-1.48}] [expr {$base+1.58}] $x [expr {$base+1.82}]
-      rail [expr {$base+9.04}] [expr {$x-1.48}] $edge
-    }
+    bckres { res res_high_po_0p35 7.5 $x [expr {$base+6.395}] VBS VSS }
   }
   set x [expr {$x + $width}]
 }
@@ -266,7 +271,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
-set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL {} GCKP {} GCKN}]
+set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
 
 # clock row
 set base [expr {$top + 0.6}]
@@ -298,7 +303,7 @@ foreach {side netmap} $halves {
 }
 rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
-set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} QP {} IP {} IN NG0 {MIP MQP} NG1 {MIN MQN} NG2}]
+set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} IN {} IP {} QP NG0 {MIP MQP} NG1 {MIN MQN} NG2}]
 
 # negative-gm pair and its tail switches
 set base [expr {$top + 0.6}]
@@ -340,24 +345,24 @@ set chip_top [expr {$top + 0.6}]
 rect m1 -$edge 0 [expr {-$edge - 1.5}] $chip_top
 rect m1 $edge 0 [expr {$edge + 1.5}] $chip_top
 
-# Clock coupling capacitors and their bias resistors, mirrored, next to the
-# clock rows to keep the gate lines short. Each bias resistor is two series
-# halves, so that it fits the height of the tail row.
+# Clock coupling capacitors next to the clock rows, and their bias
+# resistors outside them, mirrored. A resistor's top contact joins the
+# bottom plate of its capacitor directly on metal3.
 set clock_track $track(A,GCKP)
-set cap_y [expr {($track(A,GCKP) + $track(A,GCKN))/2}]
+set cap_y $track(A,GCKP)
 foreach side {-1 1} clock {GCKP GCKN} orientation {h 0} {
-  set row {up A down Z}
-  set res_y [expr {$clock_track - 6.22}]
-  set near [expr {$side*15.38}]
-  set far [expr {$side*16.86}]
-  res res_high_po_0p35 8.75 $near $res_y $clock -
-  res res_high_po_0p35 8.75 $far $res_y VBCK - down
-  rect m1 $near [expr {$res_y - 5.44}] $far [expr {$res_y - 5.2}]
-  rail [expr {$res_y - 7.02}] $near [expr {$side*$edge}]
-  rail [expr {$res_y + 7.02}] $near $far
-  set cap_x [expr {$side*21.93}]
+  set cap_x [expr {$side*(14.6 + 3.93)}]
   place [device_cell cap_mim_m3_1 w 6 l 6] $cap_x $cap_y $orientation
   extend A $clock $cap_x
+
+  set row {up A down Z}
+  set res_x [expr {$side*(14.6 + 7.86 + 0.3 + 0.74)}]
+  set res_y [expr {$cap_y - 9.695}]
+  res res_high_po_0p35 17.5 $res_x $res_y - VBCK
+  via1 $res_x $cap_y
+  via2 $res_x $cap_y
+  rect m3 $res_x [expr {$cap_y - 0.2}] [expr {$side*(14.6 + 7.86 - 0.1)}] [expr {$cap_y + 0.2}]
+  rail [expr {$res_y - 11.395}] $res_x [expr {$side*$edge}]
 }
 
 # risers on the centre line
@@ -377,9 +382,20 @@ foreach {side netmap} $halves {
 via2 [expr {-4*$pitch}] $track(D1,SING)
 via2 [expr {4*$pitch}] $track(D1,SQNG)
 
+# The clock tracks cross over near the centre line, so that each clock
+# has the same share of long and short gate lines and the same neighbours.
+link A GCKP GCKP.M [expr {-$pitch}]
+link A GCKP.M GCKP.U $pitch
+link A GCKN.U GCKN 0
+
 # pins down to their tracks
 foreach entry $pins {
   lassign $entry net x y chan
+  if {$chan eq "A" && $net eq "GCKP" && $x > -$pitch} {
+    set net [expr {$x < $pitch ? "GCKP.M" : "GCKP.U"}]
+  } elseif {$chan eq "A" && $net eq "GCKN" && $x < 0} {
+    set net GCKN.U
+  }
   set ty $track($chan,$net)
   rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] $ty
   via2 $x $ty
@@ -408,8 +424,8 @@ foreach {name chan} {IP C IN C QP C QN C MIP D2 MIN D2 MQP D2 MQN D2 NG2 C NG1 C
   lassign $span($chan,$name) low high
   port_label $name m3 [expr {($low + $high)/2}] $track($chan,$name)
 }
-port_label CKP m4 -21.93 $cap_y
-port_label CKN m4 21.93 $cap_y
+port_label CKP m4 -18.53 $cap_y
+port_label CKN m4 18.53 $cap_y
 port_label VDD m3 0 $track(E,VDD)
 port_label VSS m1 [expr {-$edge - 0.75}] [expr {$chip_top/2}]
 
