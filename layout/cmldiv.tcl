@@ -1,4 +1,4 @@
-# Magic batch script for the divider layout: writes build/layout/cmldiv.gds
+# Divider layout, drawn by Magic in batch mode (make layout)
 
 # units and paint
 proc um {value} { return [expr {round($value * 200)}] }
@@ -43,7 +43,7 @@ proc place {cell x y {orientation 0}} {
   getcell $cell $orientation child 0 0 parent [um $x] [um $y]
 }
 
-# Pins wait in a list until the channels are known: net, x, y, side of the row.
+# Pins wait in a list until the channels are known.
 proc pin {net x y side} {
   global pins row
   lappend pins [list $net $x $y [dict get $row $side]]
@@ -196,7 +196,7 @@ proc n {name} {
   return $name
 }
 
-# stripes are listed from the centre outwards; x = side * distance
+# stripes listed from the centre outwards, x = side times distance
 proc half_mos {type w l nf d y gate_side stripes gate {rail ""}} {
   global side
   set nets {}
@@ -262,7 +262,7 @@ pin VDD $vdd_tap [expr {$base + 5.31}] up
 
 set top [channel Z [expr {$base + 9.04 + 0.6}] {PB IB VTAIL FB1 FB2 FB3 VBS VDD VBCK}]
 
-# tail row
+# tail row, ten 10 um fingers a side
 set base [expr {$top + 0.6}]
 set row {up A}
 set tail_y [expr {$base + 5.63}]
@@ -273,7 +273,7 @@ rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
 set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
 
-# clock row
+# clock devices in 2 um units, the hold ones next to the centre line
 set base [expr {$top + 0.6}]
 set row {up B down A}
 set clock_y [expr {$base + 1.785}]
@@ -291,7 +291,7 @@ rail $base -$edge $edge
 rail [expr {$base + 3.57}] -$edge $edge
 set top [channel B [expr {$base + 3.57 + 0.6}] {{TI TQ} {SIT SQT} {SIH SQH} {} {IN QN} {} {IP QP}}]
 
-# data and hold pairs, common centroid
+# data and hold pairs, common centroid, two 3 um halves a device
 set base [expr {$top + 0.6}]
 set row {up C down B}
 set pair_y [expr {$base + 2.285}]
@@ -305,7 +305,7 @@ rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
 set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} IN {} IP {} QP NG0 {MIP MQP} NG1 {MIN MQN} NG2}]
 
-# negative-gm pair and its tail switches
+# negative-gm pair in 1 um halves (ABBA) and its tail switches in 1 um units
 set base [expr {$top + 0.6}]
 set row {up D1 down C}
 set ng_y [expr {$base + 1.285}]
@@ -322,7 +322,7 @@ rail [expr {$base + 2.57}] -$edge $edge
 set top [channel D1 [expr {$base + 2.57 + 0.6}] {{SING SQNG} {SING_DAC SQNG_DAC} {MIN MQN} {IT0 QT0} {MIP MQP} {IT1 QT1} {IT2 QT2}}]
 set top [channel D2 $top {{MIN MQN} {} {MIP MQP}}]
 
-# tail mirrors and loads
+# DAC mirrors in 8 um fingers (rings 1.215, 1.86 and 3.15 um from centre to tap), then the loads
 set base [expr {$top + 0.6}]
 set row {down D2 up E}
 foreach {side netmap} $halves {

@@ -1,0 +1,118 @@
+Divider layout
+==============
+
+The divider is drawn by layout/cmldiv.tcl, a Magic batch script that places
+the kit's device generators and wires them with painted metal. `make layout`
+writes build/layout/cmldiv.gds (top cell cmldiv), and `make layout-plot`
+renders doc/plots/cmldiv_layout.png. Figures below are from commit a1bed9b,
+`signoff run signoff/cmldiv.toml --only drc,lvs,pex`: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, an area of
+4,792.5 um2 (51.8 by 92.5 um) and 394.6 fF of extracted wiring in all.
+
+Floorplan
+---------
+
+The I latch is on the left of the centre line and the Q latch is its mirror
+image on the right, with the nets renamed (IP to QP, IN to QN, QP to IN, QN
+to IP, GCKP to GCKN and back). Each half is built in rows, from the bottom:
+
+1. the bias row, shared by both halves (reference, latch tail reference,
+   fallback leg and switches, clock gate bias)
+2. the tail row, XITAIL and XQTAIL (ten 10 um fingers each)
+3. the clock row, XICKH as six 2 um devices next to the centre line and
+   XICKT as two outside them
+4. the pair row, the hold pair next to the centre line and the data pair
+   outside it
+5. the negative-gm row, the NG pair and its three tail switches
+6. the mirror row, the three DAC mirrors and the two load resistors
+
+Every device sits in its own guard ring from the generator, and equal
+neighbours share the ring between them. Between two rows runs a channel of
+metal3 tracks, one a net. A device's pins drop on metal2 to the tracks of
+the channel above or below it, and metal4 risers join a net's tracks in
+different channels. Where two rows share a channel, the tracks of the lower
+row lie below those of the upper row, so the metal2 lines never cross.
+
+Matching
+--------
+
+The data pairs, the hold pairs and the NG pairs are common-centroid (ABBA),
+each device split into two equal generator instances: 3 um for the data and
+hold devices, 1 um for the NG devices. The I and Q loads stand side by side
+in each half and mirror each other. The two clock coupling capacitors and
+their bias resistors mirror each other about the centre line, but neither
+pair is common-centroid.
+
+Clock routes
+------------
+
+The capacitors stand at the two ends of channel A, which runs between the
+tail row and the clock row. GCKP and GCKN are one metal3 track each through
+that channel, with metal2 lines up to the gates. The two tracks cross over
+at the centre line, so that each clock has the same neighbours and the same
+mix of short and long gate lines. Each bias resistor stands outside its
+capacitor and meets the bottom plate on metal3.
+
+Supplies and taps
+-----------------
+
+The metal1 bars of the guard rings are joined into rails along each row, and
+the rails run to 1.5 um metal1 straps on both sides, which carry VSS. Sources
+on VSS (tails, mirrors, XBREF, XBTAIL, XBCAP) run straight into the bottom
+rail of their row. VDD is a 1.4 um metal3 strap along the top, with a riser
+to the pfet rail of the bias row.
+
+Ports are labelled on metal in the top cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - CKP, CKN
+     - metal4, top plate of the left and right coupling capacitor
+   * - IP, IN, QP, QN
+     - metal3, their tracks above the pair row
+   * - MIP, MIN, MQP, MQN
+     - metal3, their tracks below the loads
+   * - NG2, NG1, NG0
+     - metal3, their tracks above the pair row
+   * - IB
+     - metal3, its track above the bias row
+   * - VDD
+     - metal3, strap along the top
+   * - VSS
+     - metal1, left strap
+
+Wiring
+------
+
+The extracted wiring of the fast nodes (fF, all couplings summed, a1bed9b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - I latch
+     - Q latch
+   * - IP, IN / QP, QN
+     - 14.67, 15.00
+     - 15.39, 14.65
+   * - MIP, MIN / MQP, MQN
+     - 10.25, 10.35
+     - 10.42, 10.37
+   * - SIT, SIH / SQT, SQH
+     - 10.30, 15.48
+     - 10.30, 15.51
+   * - TI / TQ
+     - 25.73
+     - 26.07
+   * - SING / SQNG
+     - 11.83
+     - 11.83
+
+GCKP and GCKN carry 15.99 and 16.03 fF, which includes 3.7 fF from each
+capacitor's top plate to its bottom plate outside the MIM area. The
+schematic had assumed 3 to 5 fF a node. Part of each figure comes from the
+devices and their pin lines rather than the tracks: IP has 2.0 fF to SIT and
+2.2 fF to SIH, although no IP track runs beside a SIT or SIH track.
