@@ -209,6 +209,15 @@ proc rail {y x1 x2} {
   rect m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}]
 }
 
+# end-of-row dummy, gate, source and drain strapped to its guard ring
+proc dummy {type w d y} {
+  global side pitch
+  set x [expr {$side*$d}]
+  set ring [expr {$w/2.0 + 0.785}]
+  place [device_cell $type w $w l 0.15 nf 1 viagb 100 viagt 100] $x $y
+  rect m1 [expr {$x-0.6}] [expr {$y-$ring}] [expr {$x+0.6}] [expr {$y+$ring}]
+}
+
 load cmldiv
 set pins {}
 set pitch 1.58
@@ -286,6 +295,7 @@ foreach {side netmap} $halves {
       half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIT} GCKP
     }
   }
+  dummy nfet_01v8_lvt 2 [expr {8.5*$pitch}] $clock_y
 }
 rail $base -$edge $edge
 rail [expr {$base + 3.57}] -$edge $edge
@@ -300,6 +310,7 @@ foreach {side netmap} $halves {
     set source [expr {$col < 4 ? "SIH" : "SIT"}]
     half_mos nfet_01v8_lvt 3 0.15 1 [expr {($col + 0.5)*$pitch}] $pair_y up [list $source $drain] $gate
   }
+  dummy nfet_01v8_lvt 3 [expr {8.5*$pitch}] $pair_y
 }
 rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
@@ -316,6 +327,7 @@ foreach {side netmap} $halves {
   foreach col {4 5 6 7 8 9 10} code {0 1 1 2 2 2 2} {
     half_mos nfet_01v8 1 0.15 1 [expr {($col + 0.5)*$pitch}] $ng_y down [list SING_DAC IT$code] NG$code
   }
+  dummy nfet_01v8 1 [expr {11.5*$pitch}] $ng_y
 }
 rail $base -$edge $edge
 rail [expr {$base + 2.57}] -$edge $edge

@@ -38,10 +38,14 @@ Matching
 
 The data pairs, the hold pairs and the NG pairs are common-centroid (ABBA),
 each device split into two equal generator instances: 3 um for the data and
-hold devices, 1 um for the NG devices. The I and Q loads stand side by side
-in each half and mirror each other. The two clock coupling capacitors and
-their bias resistors mirror each other about the centre line, but neither
-pair is common-centroid.
+hold devices, 1 um for the NG devices. The I and Q arrays of a row meet at
+the centre line, and a dummy with gate, source and drain on VSS closes each
+row at its outer end, so that no active device sits at an edge. The I and Q
+loads stand side by side in each half and mirror each other. The two clock
+coupling capacitors and their bias resistors mirror each other about the
+centre line, but neither pair is common-centroid. Interleaving them would
+run one clock's route across the other's capacitor, and the mirrored
+placement keeps the two routes equal.
 
 Clock routes
 ------------
