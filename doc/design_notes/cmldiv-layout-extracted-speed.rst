@@ -54,6 +54,13 @@ other figures hardly moved.
      - 0.7047
      - 1.2019
      - 21.82
+   * - extracted, 7cc908a (row-end dummies)
+     - 0.6017
+     - 1.4531
+     - 0
+     - 0.7047
+     - 1.2019
+     - 21.83
 
 The extraction of f2ca542 gave 15.8 fF on IP, 18.9 fF on GCKP and 26 fF on
 TI against the 3 to 5 fF a node of the schematic, with adjacent tracks of
@@ -63,6 +70,6 @@ slot apart, narrowed the tracks, moved the clock capacitors next to the
 clock rows (2335543), and put the hold devices and the hold clock devices
 next to the centre line, which shortens the clock tracks (d15d597). From
 d15d597 code 4 divides at the top of band 7 again (1.478 GHz, counts 4 4
-4). At a1bed9b that point shows a drift of 0.0128 and a lag of 0.223 against
-0.0112 and 0.229 on the schematic, so the margin there is still thinner than
-on the schematic. Only tt was run.
+4). At a1bed9b and 7cc908a that point shows a drift of 0.0128 and a lag of
+0.223 against 0.0112 and 0.229 on the schematic, so the margin there is
+still thinner than on the schematic. Only tt was run.

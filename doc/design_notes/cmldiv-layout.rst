@@ -4,10 +4,10 @@ Divider layout
 The divider is drawn by layout/cmldiv.tcl, a Magic batch script that places
 the kit's device generators and wires them with painted metal. `make layout`
 writes build/layout/cmldiv.gds (top cell cmldiv), and `make layout-plot`
-renders doc/plots/cmldiv_layout.png. Figures below are from commit a1bed9b,
+renders doc/plots/cmldiv_layout.png. Figures below are from commit 7cc908a,
 `signoff run signoff/cmldiv.toml --only drc,lvs,pex`: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, an area of
-4,792.5 um2 (51.8 by 92.5 um) and 394.6 fF of extracted wiring in all.
+4,792.5 um2 (51.8 by 92.5 um) and 395.0 fF of extracted wiring in all.
 
 Floorplan
 ---------
@@ -91,7 +91,7 @@ Ports are labelled on metal in the top cell:
 Wiring
 ------
 
-The extracted wiring of the fast nodes (fF, all couplings summed, a1bed9b):
+The extracted wiring of the fast nodes (fF, all couplings summed, 7cc908a):
 
 .. list-table::
    :header-rows: 1
@@ -100,22 +100,22 @@ The extracted wiring of the fast nodes (fF, all couplings summed, a1bed9b):
      - I latch
      - Q latch
    * - IP, IN / QP, QN
-     - 14.67, 15.00
-     - 15.39, 14.65
+     - 14.68, 15.07
+     - 15.39, 14.72
    * - MIP, MIN / MQP, MQN
      - 10.25, 10.35
      - 10.42, 10.37
    * - SIT, SIH / SQT, SQH
-     - 10.30, 15.48
-     - 10.30, 15.51
+     - 10.35, 15.48
+     - 10.34, 15.51
    * - TI / TQ
      - 25.73
      - 26.07
    * - SING / SQNG
      - 11.83
-     - 11.83
+     - 11.84
 
-GCKP and GCKN carry 15.99 and 16.03 fF, which includes 3.7 fF from each
+GCKP and GCKN carry 16.02 and 16.05 fF, which includes 3.7 fF from each
 capacitor's top plate to its bottom plate outside the MIM area. The
 schematic had assumed 3 to 5 fF a node. Part of each figure comes from the
 devices and their pin lines rather than the tracks: IP has 2.0 fF to SIT and
