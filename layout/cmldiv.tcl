@@ -53,6 +53,8 @@ proc pin {net x y side} {
 # the rail net run to the guard ring on the side away from the gate, so those
 # devices have gate contacts on one side only.
 proc mos {type w l nf x y gate_side stripes gate {rail ""}} {
+  # Offsets are those of the kit generator's cells. With one gate contact the
+  # generator moves the fingers away from it and pulls the ring in.
   set pfet [string match pfet* $type]
   set pitch [expr {$l + 0.29}]
   set params [list w $w l $l nf $nf viagb 100 viagt 100]
@@ -113,7 +115,6 @@ proc mos {type w l nf x y gate_side stripes gate {rail ""}} {
     set far [expr {$gate_side eq "up" ? $bottom - $pad : $top + $pad}]
     rect m1 [expr {$gx-0.145}] [expr {$far - $sign*0.115}] [expr {$gx+0.145}] [expr {$far - $sign*0.205}]
   }
-  return [list [expr {$nf*$pitch/2 + 0.57}] $ring]
 }
 
 # high-resistance poly body, vertical, terminals top and bottom
@@ -170,7 +171,7 @@ proc riser {net x args} {
   rect m4 [expr {$x-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x+0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# metal2 jumper between two tracks of one channel, without its contact on the first
+# metal2 jumper between two tracks of one channel, whose contact on the first track is drawn apart
 proc jumper {chan from to x} {
   global track
   via2 $x $track($chan,$to)
@@ -211,7 +212,7 @@ proc rail {y x1 x2} {
 
 # end-of-row dummy, gate, source and drain strapped to its guard ring
 proc dummy {type w d y} {
-  global side pitch
+  global side
   set x [expr {$side*$d}]
   set ring [expr {$w/2.0 + 0.785}]
   place [device_cell $type w $w l 0.15 nf 1 viagb 100 viagt 100] $x $y
@@ -228,9 +229,8 @@ set halves {
 }
 set edge 24.4
 
-# bias row
-set chan_y 0
-set top [channel Y $chan_y {NG2 NG1 NG0 VBCK}]
+# bias row, in 4 um fingers where the schematic allows, so that the rings line up
+set top [channel Y 0 {NG2 NG1 NG0 VBCK}]
 set base [expr {$top + 0.6}]
 set row {up Z down Y}
 set x -17.8
