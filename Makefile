@@ -134,6 +134,27 @@ crossings-div: venv
 quad-corners: venv
 	signoff sim $(CONFIG) quad --corner ss,ff -j $(JOBS) --out build/quad-corners
 
+# divider figures on the schematic against the extracted layout at tt, ss and ff (not run in CI)
+# The quad bench runs without its mismatch samples here. SCHEMATIC_RUNS may name the output folders
+# of earlier schematic runs of both benches; without it the schematic is simulated here too.
+COMPARE := build/layout-compare
+SCHEMATIC_RUNS ?=
+
+.PHONY: layout-compare
+layout-compare: venv layout
+	mkdir -p $(COMPARE)
+	signoff sim $(CONFIG) div --corner tt,ss,ff -j $(JOBS) --out $(COMPARE)/extracted-div
+	signoff sim $(CONFIG) quad --corner tt,ss,ff --samples 0 -j $(JOBS) --out $(COMPARE)/extracted-quad
+	if [ -z "$(SCHEMATIC_RUNS)" ]; then \
+	  signoff sim $(CONFIG) div --corner tt,ss,ff --schematic -j $(JOBS) --out $(COMPARE)/schematic-div && \
+	  signoff sim $(CONFIG) quad --corner tt,ss,ff --samples 0 --schematic -j $(JOBS) \
+	    --out $(COMPARE)/schematic-quad; \
+	fi
+	$(PYTHON) benches/layout_compare.py \
+	  --schematic $(or $(SCHEMATIC_RUNS),$(COMPARE)/schematic-div $(COMPARE)/schematic-quad) \
+	  --extracted $(COMPARE)/extracted-div $(COMPARE)/extracted-quad > $(COMPARE)/table.rst
+	cat $(COMPARE)/table.rst
+
 # preset buffer and window comparator offsets, 30 samples at each corner (not run in CI)
 .PHONY: preset-mismatch
 preset-mismatch: venv
