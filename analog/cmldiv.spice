@@ -33,9 +33,14 @@ XBCAP VSS VBCK VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=1
 * I latch loads
 * Wide and long for their value, because the contact head carries most of a
 * short poly resistor's mismatch, and a load offset moves the output
-* crossings and the buffered duty cycle.
-XRIP VDD MIP VSS sky130_fd_pr__res_high_po_2p85 l=5.12
-XRIN VDD MIN VSS sky130_fd_pr__res_high_po_2p85 l=5.12
+* crossings and the buffered duty cycle. Each load is two parallel pieces,
+* drawn ABBA with its partner. Every piece has its own head, so 11.55 um
+* pieces keep the value of one 5.12 um piece at tt (0.1% at 500 uA, within
+* 0.5% from 300 to 750 uA).
+XRIPA VDD MIP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRIPB VDD MIP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRINA VDD MIN VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRINB VDD MIN VSS sky130_fd_pr__res_high_po_2p85 l=11.55
 
 * I latch, track on CKP
 XIDP IN QN SIT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
@@ -66,9 +71,11 @@ XIMR1 IT1 IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=9.
 XISW2 SING NG2 IT2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XIMR2 IT2 IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 
-* Q latch loads
-XRQP VDD MQP VSS sky130_fd_pr__res_high_po_2p85 l=5.12
-XRQN VDD MQN VSS sky130_fd_pr__res_high_po_2p85 l=5.12
+* Q latch loads, two parallel pieces each
+XRQPA VDD MQP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRQPB VDD MQP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRQNA VDD MQN VSS sky130_fd_pr__res_high_po_2p85 l=11.55
+XRQNB VDD MQN VSS sky130_fd_pr__res_high_po_2p85 l=11.55
 
 * Q latch, track on CKN
 XQDP QN IP SQT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16

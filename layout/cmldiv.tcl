@@ -227,7 +227,7 @@ set halves {
   1 {IP QP IN QN QP IN QN IP MIP MQP MIN MQN SIT SQT SIH SQH TI TQ
      SING SQNG SING_DAC SQNG_DAC IT0 QT0 IT1 QT1 IT2 QT2 GCKP GCKN GCKN GCKP}
 }
-set edge 24.4
+set edge 29.4
 
 # bias row, in 4 um fingers where the schematic allows, so that the rings line up
 set top [channel Y 0 {NG2 NG1 NG0 VBCK}]
@@ -342,15 +342,20 @@ foreach {side netmap} $halves {
   half_mos nfet_01v8 8 1 2 [expr {2*1.215 + 1.86}] [expr {$base + 4.63}] up {VSS IT1 VSS} IB VSS
   half_mos nfet_01v8 8 1 4 [expr {2*1.215 + 2*1.86 + 3.15}] [expr {$base + 4.63}] up {VSS IT2 VSS IT2 VSS} IB VSS
   set d [expr {2*(1.215 + 1.86 + 3.15) + 0.6}]
-  res res_high_po_2p85 5.12 [expr {$side*($d + 1.99)}] [expr {$base + 5.205}] VDD [n MIP]
-  res res_high_po_2p85 5.12 [expr {$side*($d + 3*1.99)}] [expr {$base + 5.205}] VDD [n MIN]
+  foreach col {0 1 2 3} load {MIP MIN MIN MIP} {
+    res res_high_po_2p85 11.55 [expr {$side*($d + (2*$col + 1)*1.99)}] [expr {$base + 8.42}] VDD [n $load]
+  }
+
+  # MIN track as long as the MIP track
+  extend D2 [n MIN] [expr {$side*4.8}]
+  extend D2 [n MIN] [expr {$side*($d + 7*1.99)}]
 }
 rail $base -$edge $edge
 rail [expr {$base + 9.26}] [expr {-2*(1.215+1.86+3.15)}] [expr {2*(1.215+1.86+3.15)}]
 set loads [expr {2*(1.215 + 1.86 + 3.15) + 0.6}]
-rail [expr {$base + 10.41}] [expr {-$loads - 4*1.99}] -$loads
-rail [expr {$base + 10.41}] $loads [expr {$loads + 4*1.99}]
-set top [channel E [expr {$base + 10.41 + 0.6}] {{IT0 QT0} {IT1 QT1} {IT2 QT2} IB VDD}]
+rail [expr {$base + 16.84}] [expr {-$loads - 8*1.99}] -$loads
+rail [expr {$base + 16.84}] $loads [expr {$loads + 8*1.99}]
+set top [channel E [expr {$base + 16.84 + 0.6}] {{IT0 QT0} {IT1 QT1} {IT2 QT2} IB VDD}]
 set chip_top [expr {$top + 0.6}]
 
 # substrate straps on the two sides
