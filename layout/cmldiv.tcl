@@ -346,8 +346,9 @@ foreach {side netmap} $halves {
     res res_high_po_2p85 11.55 [expr {$side*($d + (2*$col + 1)*1.99)}] [expr {$base + 8.42}] VDD [n $load]
   }
 
-  # MIN track as long as the MIP track
-  extend D2 [n MIN] [expr {$side*4.8}]
+  # The MIN track runs 2.8 um past the MIP riser towards the centre, because
+  # the extraction gives the MIP track more capacitance to VSS per um.
+  extend D2 [n MIN] [expr {$side*2.0}]
   extend D2 [n MIN] [expr {$side*($d + 7*1.99)}]
 }
 rail $base -$edge $edge
