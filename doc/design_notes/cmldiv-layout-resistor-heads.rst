@@ -15,4 +15,51 @@ the bias row and reaches into channel Z, where only metal3 tracks pass over
 it. XRBP and XRBN stand outside the clock capacitors, and their top contacts
 join the capacitors' bottom plates directly on metal3, so the clock tracks do
 not grow. Splitting a load resistor into series halves for a common-centroid
-layout would raise it in the same way, so the loads are drawn whole as well.
+layout would raise it in the same way, so the loads were drawn whole as well
+until commit 66101ff.
+
+Parallel load pieces
+--------------------
+
+From 66101ff each load (res_high_po_2p85, one 5.12 um piece before) is two
+parallel pieces, so that the two loads of a latch can be drawn ABBA. Each
+piece carries its own head, so a piece must be a little over twice as long.
+By the model's nominal terms (head 130.36 ohm, 113.56 ohm a square) two
+pieces of 11.39 um give the value of one 5.12 um piece. The head's value also
+depends on the voltage across the piece, scaled by 1/l, which that figure
+leaves out. A DC run at tt gave the table below. It sinks the same current
+from VDD through one 5.12 um piece and through two parallel pieces (ngspice,
+the kit's tt models, reltol = 1e-6, 100 to 800 uA in 50 uA steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current (uA)
+     - One 5.12 um piece (ohm)
+     - Two 11.39 um pieces
+     - Two 11.55 um pieces
+   * - 100
+     - 729.8
+     - -1.90%
+     - -0.66%
+   * - 200
+     - 727.8
+     - -1.69%
+     - -0.45%
+   * - 500
+     - 722.7
+     - -1.14%
+     - +0.11%
+   * - 750
+     - 719.4
+     - -0.79%
+     - +0.47%
+   * - 800
+     - 718.8
+     - -0.72%
+     - +0.53%
+
+The short piece's value falls by 1.5% over the range, where the long pieces
+move by 0.3%, so no length matches it everywhere. We took 11.55 um, which
+matches at 500 uA (the latch tail's current) and stays within 0.5% from 200
+to 750 uA.

@@ -4,10 +4,12 @@ Divider layout
 The divider is drawn by layout/cmldiv.tcl, a Magic batch script that places
 the kit's device generators and wires them with painted metal. `make layout`
 writes build/layout/cmldiv.gds (top cell cmldiv), and `make layout-plot`
-renders doc/plots/cmldiv_layout.png. Figures below are from commit 7cc908a,
+renders doc/plots/cmldiv_layout.png. Figures below are from commit 3e7dc66,
 `signoff run signoff/cmldiv.toml --only drc,lvs,pex`: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, an area of
-4,792.5 um2 (51.8 by 92.5 um) and 395.0 fF of extracted wiring in all.
+6,115.1 um2 (61.8 by 98.9 um) and 420.7 fF of extracted wiring in all.
+Before the loads were split (7cc908a) the block took 4,792.5 um2 (51.8 by
+92.5 um) and 395.0 fF.
 
 Floorplan
 ---------
@@ -24,7 +26,7 @@ to IP, GCKP to GCKN and back). Each half is built in rows, from the bottom:
 4. the pair row, the hold pair next to the centre line and the data pair
    outside it
 5. the negative-gm row, the NG pair and its three tail switches
-6. the mirror row, the three DAC mirrors and the two load resistors
+6. the mirror row, the three DAC mirrors and the four load pieces
 
 Every device sits in its own guard ring from the generator, and equal
 neighbours share the ring between them. Between two rows runs a channel of
@@ -40,11 +42,24 @@ The data pairs, the hold pairs and the NG pairs are common-centroid (ABBA),
 each device split into two equal generator instances: 3 um for the data and
 hold devices, 1 um for the NG devices. The I and Q arrays of a row meet at
 the centre line, and a dummy with gate, source and drain on VSS closes each
-row at its outer end, so that no active device sits at an edge. The I and Q
-loads stand side by side in each half and mirror each other. The two clock
-coupling capacitors and their bias resistors mirror each other about the
-centre line, but neither pair is common-centroid. Interleaving them would
-run one clock's route across the other's capacitor, and the mirrored
+row at its outer end, so that no active device sits at an edge.
+
+Each load is two parallel pieces of 11.55 um (XRIPA and XRIPB for MIP, and so
+on), and the four pieces of a half stand in one line as MIP, MIN, MIN, MIP
+from the mirrors outwards, so the two loads share a centroid. The Q loads are
+the mirror image. All pieces run from the VDD track in channel E to their
+mid-node track in channel D2. Both tracks reach the outermost piece. With
+tracks of equal length the extraction gave MIP and MQP 0.26 and 0.40 fF
+more than MIN and MQN (commit 66101ff), mostly to VSS, so the MIN and MQN
+tracks run on 2.8 um past the MIP and MQP risers towards the centre line. The pieces are not closed by dummies, so the outer
+MIP piece has the substrate strap as its neighbour where the others have a
+load piece or the DAC mirrors. Four pieces in a line set the block's width,
+10 um more than before, and the longer pieces make the mirror row 6.4 um
+taller.
+
+The two clock coupling capacitors and their bias resistors mirror each other
+about the centre line, but neither pair is common-centroid. Interleaving them
+would run one clock's route across the other's capacitor, and the mirrored
 placement keeps the two routes equal.
 
 Clock routes
@@ -91,7 +106,7 @@ Ports are labelled on metal in the top cell:
 Wiring
 ------
 
-The extracted wiring of the fast nodes (fF, all couplings summed, 7cc908a):
+The extracted wiring of the fast nodes (fF, all couplings summed, 3e7dc66):
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +118,8 @@ The extracted wiring of the fast nodes (fF, all couplings summed, 7cc908a):
      - 14.68, 15.07
      - 15.39, 14.72
    * - MIP, MIN / MQP, MQN
-     - 10.25, 10.35
-     - 10.42, 10.37
+     - 13.13, 13.15
+     - 13.30, 13.21
    * - SIT, SIH / SQT, SQH
      - 10.35, 15.48
      - 10.34, 15.51
@@ -115,7 +130,12 @@ The extracted wiring of the fast nodes (fF, all couplings summed, 7cc908a):
      - 11.83
      - 11.84
 
-GCKP and GCKN carry 16.02 and 16.05 fF, which includes 3.7 fF from each
+With the loads whole (7cc908a) the mid nodes carried 10.25 and 10.35 fF (I)
+and 10.42 and 10.37 fF (Q). The longer load pieces and tracks add about
+2.8 to 2.9 fF to each. MIP has 3.2 fF to MIN, because the MIN pin lines cross the
+MIP track. The other nodes moved by less than 0.01 fF.
+
+GCKP and GCKN carry 15.92 and 15.96 fF, which includes 3.7 fF from each
 capacitor's top plate to its bottom plate outside the MIM area. The
 schematic had assumed 3 to 5 fF a node. Part of each figure comes from the
 devices and their pin lines rather than the tracks: IP has 2.0 fF to SIT and
