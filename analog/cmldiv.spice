@@ -35,8 +35,8 @@ XBCAP VSS VBCK VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=1
 * short poly resistor's mismatch, and a load offset moves the output
 * crossings and the buffered duty cycle. Each load is two parallel pieces,
 * drawn ABBA with its partner. Every piece has its own head, so 11.55 um
-* pieces keep the value of one 5.12 um piece at tt (0.1% at 500 uA, within
-* 0.5% from 200 to 750 uA).
+* pieces keep the value of one 5.12 um piece within 0.5% at tt, in the
+* benches' models and in the kit's ngspice library from 200 to 750 uA.
 XRIPA VDD MIP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
 XRIPB VDD MIP VSS sky130_fd_pr__res_high_po_2p85 l=11.55
 XRINA VDD MIN VSS sky130_fd_pr__res_high_po_2p85 l=11.55

@@ -61,6 +61,13 @@ other figures hardly moved.
      - 0.7047
      - 1.2019
      - 21.83
+   * - extracted, 3e7dc66 (split loads)
+     - 0.6017
+     - 1.4531
+     - 1
+     - 0.7048
+     - 1.2021
+     - 21.78
 
 The extraction of f2ca542 gave 15.8 fF on IP, 18.9 fF on GCKP and 26 fF on
 TI against the 3 to 5 fF a node of the schematic, with adjacent tracks of
@@ -73,3 +80,6 @@ d15d597 code 4 divides at the top of band 7 again (1.478 GHz, counts 4 4
 4). At a1bed9b and 7cc908a that point shows a drift of 0.0128 and a lag of
 0.223 against 0.0112 and 0.229 on the schematic, so the margin there is
 still thinner than on the schematic. Only tt was run.
+
+With the loads split into parallel pieces (3e7dc66, run in /tmp/loads/div_tt)
+the point is lost again, see cmldiv-layout-split-loads-speed.rst.

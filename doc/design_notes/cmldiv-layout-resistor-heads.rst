@@ -28,8 +28,9 @@ By the model's nominal terms (head 130.36 ohm, 113.56 ohm a square) two
 pieces of 11.39 um give the value of one 5.12 um piece. The head's value also
 depends on the voltage across the piece, scaled by 1/l, which that figure
 leaves out. A DC run at tt gave the table below. It sinks the same current
-from VDD through one 5.12 um piece and through two parallel pieces (ngspice,
-the kit's tt models, reltol = 1e-6, 100 to 800 uA in 50 uA steps).
+from VDD through one 5.12 um piece and through two parallel pieces (the
+kit's ngspice library, libs.tech/ngspice at tt, reltol = 1e-6, 100 to 800 uA
+in 50 uA steps).
 
 .. list-table::
    :header-rows: 1
@@ -63,3 +64,11 @@ The short piece's value falls by 1.5% over the range, where the long pieces
 move by 0.3%, so no length matches it everywhere. We took 11.55 um, which
 matches at 500 uA (the latch tail's current) and stays within 0.5% from 200
 to 750 uA.
+
+The benches load the kit's combined models instead (libs.tech/combined,
+continuous, tt), where res_high_po_2p85 is a linear head and body with no
+voltage term. The same DC run with those models gives 726.4 ohm for one
+5.12 um piece, and two pieces come out 0.02% high at 11.50 um and 0.41% high
+at 11.55 um, at every current. So 11.55 um holds the 0.5% in both models.
+At 11.50 um the pieces would match the benches' models but come out about
+0.3% low at 500 uA in the ngspice library.

@@ -55,7 +55,14 @@ tracks run on 2.8 um past the MIP and MQP risers towards the centre line. The pi
 MIP piece has the substrate strap as its neighbour where the others have a
 load piece or the DAC mirrors. Four pieces in a line set the block's width,
 10 um more than before, and the longer pieces make the mirror row 6.4 um
-taller.
+taller. The wiring to the four pieces loads the mid nodes, and the div bench
+loses its code at the top of band 7 (cmldiv-layout-split-loads-speed.rst).
+
+Without mismatch the quad bench at tt on 3e7dc66 (`signoff sim
+signoff/biequad.toml quad --corner tt --samples 0 --out /tmp/loads/quad_tt`)
+gives a CML quadrature error of 0.235 deg, buffered duty cycles of 49.996%
+and 49.999%, and I/Q skews of 0.274 deg (rising) and 0.277 deg (falling).
+The 30 mismatch samples were not run on this layout.
 
 The two clock coupling capacitors and their bias resistors mirror each other
 about the centre line, but neither pair is common-centroid. Interleaving them
