@@ -62,7 +62,9 @@ Without mismatch the quad bench at tt on 3e7dc66 (`signoff sim
 signoff/biequad.toml quad --corner tt --samples 0 --out /tmp/loads/quad_tt`)
 gives a CML quadrature error of 0.235 deg, buffered duty cycles of 49.996%
 and 49.999%, and I/Q skews of 0.274 deg (rising) and 0.277 deg (falling).
-The 30 mismatch samples were not run on this layout.
+The same run on a copy of the tree with the whole loads of 7cc908a
+(/tmp/loads/quad_base) gives 0.207 deg, 50.002% and 50.004%, and 0.247 deg
+for both skews. The 30 mismatch samples were not run on this layout.
 
 The two clock coupling capacitors and their bias resistors mirror each other
 about the centre line, but neither pair is common-centroid. Interleaving them
