@@ -160,6 +160,7 @@ let unreachable = 0
 let fprev = 0
 let short = 0
 let longer = 0
+let tnext = 0
 
 let going = 1
 while const.going > 0
@@ -230,21 +231,14 @@ while const.going > 0
   let level = const.vc
   alter vctrl dc = $&level
 
-  * Time step from the highest frequency expected, length from the lowest.
-  * A map point expects about the last point's frequency, or for a band's
-  * top that times the rise over the band below. A target past band 7's top
-  * may be out of reach, so its length assumes that top.
+  * Time step from the highest frequency expected. A map point expects about
+  * the last point's frequency, or for a band's top that times the rise over
+  * the band below.
   let ffast = 1.1e9*const.fwant
-  let fslow = 0.9e9*const.fwant
-  if const.fwant > const.maphi[7]
-    let fslow = 0.9e9*const.maphi[7]
-  end
   if const.fwant = 0
     let ffast = 1.0e9
-    let fslow = 0.4e9
     if const.flast > 0
       let ffast = 1.1e9*const.flast
-      let fslow = 0.85e9*const.flast
       if const.step = 1
         let ffast = 1.25e9*const.flast
       end
@@ -252,21 +246,54 @@ while const.going > 0
         let below = const.band - 1
         let bandrise = const.maphi[below]/const.maplo[below]
         let ffast = 1.1e9*const.flast*bandrise
-        let fslow = 0.9e9*const.flast*bandrise
       end
     end
   end
-  if const.longer > 0
-    let fslow = 0.5*fslow
-  end
   let tstep = 1/(50*ffast)
+
+  * Length for the expected frequency less 3%. A band's bottom expects the
+  * band below's bottom times the last step between bottoms, a band's top
+  * the rise over the band below, the trim-off point at band 7's top a trim
+  * ratio of up to 1.1, and any other map point the last one's frequency. A
+  * target past band 7's top may be out of reach, so its length assumes that
+  * top. The first point expects 0.515 GHz, just under band 0's bottom at ss.
+  let fexp = 1e9*const.fwant
+  if const.fwant > const.maphi[7]
+    let fexp = 1e9*const.maphi[7]
+  end
+  if const.fwant = 0
+    let fexp = 0.515e9
+    if const.flast > 0
+      let fexp = 1e9*const.flast
+      if const.step > 1 & const.step < 16 & const.step - 2*floor(const.step/2) = 0
+        let below = const.band - 1
+        let fexp = 1e9*const.maplo[below]
+        if const.band > 1
+          let fexp = fexp*const.maplo[below]/const.maplo[below - 1]
+        end
+      end
+      if const.step > 2 & const.step < 16 & const.step - 2*floor(const.step/2) = 1
+        let fexp = 1e9*const.flast*bandrise
+      end
+      if const.step = 16
+        let fexp = 1e9*const.flast/1.1
+      end
+    end
+  end
   let const.runlead = const.nlead
   let const.runsettle = const.settle
   if const.phase = 2 | const.phase = 5
     let const.runlead = 8
     let const.runsettle = 6e-9
   end
-  let tstop = const.runsettle + (const.runlead + 2*const.nwin + 1)/fslow
+  let ncount = const.runlead + 2*const.nwin + 1
+  let tstop = const.runsettle + ncount/(0.97*fexp) + 4*tstep
+  if const.longer > 0
+    let tstop = const.runsettle + 2*ncount/(0.97*fexp)
+    if const.tnext > 0
+      let tstop = const.tnext
+    end
+  end
   save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(clki) i(vdiv)
   tran $&tstep $&tstop 0 $&tstep
 
@@ -275,9 +302,13 @@ while const.going > 0
   let tfirst = const.runsettle
   let nring = 2*const.nwin
   let ncheck = nring + const.runlead
-  let tcount = time gt tfirst
-  let sck = vck gt 0
   let n = length(time)
+
+  * Edges count only up to three steps before the end, because the last
+  * step is cut to land on the stop time.
+  let tend = time[n-1] - 3*const.tstep
+  let tcount = (time gt tfirst)*(time lt tend)
+  let sck = vck gt 0
   let rck = sck[1,n-1]*(1 - sck[0,n-2])*tcount[1,n-1]
   let nck = floor(mean(rck)*(n - 1) + 0.5)
   let fmeas = 0
@@ -343,9 +374,18 @@ while const.going > 0
   let vcnow = const.vc
   echo "run phase $&phasenow code $&codenow band $&bandnow trim $&trimnow vctrl $&vcnow f_ghz $&fmeas swing_mv $&swing counts $&ni $&nq $&nc drift $&drift lag $&lag divides $&runok tail_ua $&itail"
   let const.short = nck le ncheck
+  let const.tnext = 0
+  if const.short > 0 & nck > 1
+    meas tran tla when vck=0 rise=$&nck td=$&tfirst
+    let nprev = nck - 1
+    meas tran tlb when vck=0 rise=$&nprev td=$&tfirst
+    let const.tnext = tla + 1.05*(ncheck + 2 - nck)*(tla - tlb) + 4*const.tstep
+  end
   destroy all
 
-  * A run that ended before its count gets one more at twice the length.
+  * A run that ended before its count gets one more, which repeats it up to
+  * where it ended. Its length comes from the last ring period seen, or is
+  * twice the first where fewer than two edges came.
   let redo = 0
   if const.short > 0 & const.longer = 0
     let const.longer = 1

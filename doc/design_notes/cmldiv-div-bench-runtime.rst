@@ -1,51 +1,114 @@
 Run time of the div bench
 =========================
 
-The div bench took about 5 minutes a corner here (302 s at tt and 272 s at
-ss, 40 and 39 runs), and CI runs it six times. Most of that was
-transient length. Every run settled for 6 ns and 8 ring cycles, judged 6
-output periods and ran 3 cycles past them, sized from 0.85 of the last
-point's frequency on the ring map.
+The div bench is a chain of about 40 transients at one corner, each started from the ring's
+kick, plus one AC point for cin_ff. Almost every time step sits at the limit of 50 points a cycle
+of the highest frequency the run expects, so the CPU time follows the simulated length. A run
+simulates its settling (2 ns and 6 ring cycles, or 6 ns and 8 cycles at the band top), the 8 ring
+cycles that are judged, and whatever is left of its length after the last judged edge.
 
-A run of band 7 at VREF_HI shows the ring at its final period from the
-fourth cycle after the kick and the divider toggling from about 4 ns. What
-takes longer is CKI: the buffers' OE synchronizers need two divided clocks
-before the output gate opens, and at 0.63 GHz the first CKI edge came at
-11.2 ns, about 7 ring cycles after the start. The bench now runs as follows:
+At tt the time went as follows:
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
-     - Before
-     - Now
-   * - Settling time
-     - 6 ns
-     - 2 ns (6 ns at the band-top code sweep and the fallback's band top)
-   * - Ring cycles skipped after it
-     - 8
-     - 6 (8 at the same two steps)
-   * - Output periods judged
-     - 6
-     - 4
-   * - Spare cycles at the end
-     - 3
+   * - Phase
+     - Runs
+     - Time points before
+     - Time points now
+     - CPU before (s)
+     - CPU now (s)
+   * - Ring map at code 4, 16 band ends and the trim-off point
+     - 17
+     - 20,197
+     - 18,902
+     - 93.4
+     - 84.7
+   * - NG codes 1 to 7 at the band top
+     - 7
+     - 10,447
+     - 9,945
+     - 44.9
+     - 41.2
+   * - Chosen code, upward from the band top
+     - 2
+     - 2,197
+     - 2,071
+     - 8.9
+     - 8.5
+   * - Chosen code, downward from 1.2 GHz
+     - 7
+     - 7,921
+     - 7,447
+     - 37.1
+     - 35.1
+   * - Fallback at the band top
      - 1
-   * - Expected frequency of a map point
-     - the last point's
-     - the last point's, times the band below's top-to-bottom ratio for a
-       band's top
+     - 1,489
+     - 1,418
+     - 5.9
+     - 6.0
+   * - Fallback, downward from 1.2 GHz
+     - 6
+     - 6,646
+     - 6,247
+     - 31.6
+     - 29.4
+   * - Whole bench (CPU of the ngspice run)
+     - 40
+     - 48,897
+     - 46,030
+     - 222.6
+     - 206.0
 
-A run whose count falls short now gets one more at twice the length, so a
-frequency guessed too high costs time, not a wrong failure. A target past
-band 7's top (the upward sweep at ss) is sized for that top.
+These runs are the deck that ``signoff sim`` wrote at tt, run in plain ngspice with its .spiceinit
+and an echo of each run's length added, one after the other on the shared machine.
 
-The latch tail current creeps for tens of ns after each start, because the
-1.6 pF of tail gates on VTAIL follow the tail nodes slowly. With the short
-settling everywhere, tail_saving moved from 8.12 to 7.72% at tt and from
-6.35 to 5.69% at ss. The two runs that give the NG and fallback tail
-currents therefore keep the long settling, which puts tail_saving back
-within 1.2% of the old figure.
+What the bench changes
+----------------------
+
+Each run was sized for 10% (15% on most map points) under the frequency it expected, and 17% of
+all time points came after the last judged edge. A run's time points up to some instant do not depend
+on where the run stops: the first map point stopped at 25.5 ns and at 39.5 ns gives the same edges
+to the last printed digit. Shorter runs therefore judge exactly the same windows, and the bench now
+sizes every run for 3% under a closer guess:
+
+* a target at its own frequency, or at band 7's top where it lies beyond
+* a band's bottom at the band below's bottom times the last step between bottoms
+* a band's top at its bottom times the rise over the band below, as before
+* the trim-off point at band 7's top at that top over 1.1
+* the first map point at 0.515 GHz, just under band 0's bottom at ss (0.524 GHz)
+
+The time step is computed as before. Edges count only up to three steps before a run's end,
+because ngspice cuts the last step to land on the stop time. A run that still ends before its last
+edge is repeated, with a length taken from the last ring period it saw, so the repeat is the same
+run carried further. No run was repeated at tt, ss or ff.
+
+What we left alone
+------------------
+
+The time step stays. With trap, the ring's frequency moves with the step: the first map point at tt
+reads 0.626165, 0.625939 and 0.625724 GHz at 10, 20 and 30 ps. A longer step would move flo and fhi
+in their fourth digit, and the targets already run at about 55 points a cycle.
+
+The settling stays. CKI passes the OE synchronizers only after two divided clocks (at 0.63 GHz its
+first edge comes 7 ring cycles after the start), and the band-top runs keep their 6 ns for the tail
+current, as the earlier cut below describes.
+
+The map points stay separate runs. One transient stepping band and VCTRL would judge a divider that
+keeps running instead of one started from the kick, and would move the map that places every target.
+
+No sweep point can be skipped. Both downward sweeps already stop at the first point that fails or
+that the ring cannot reach, and flo is the lowest point of the contiguous range, so every point
+that runs is needed.
+
+The KLU solver took 10% less CPU than the default Sparse solver for the same runs at tt (248
+against 275 s, the two runs at once on a loaded machine), but it moves some figures in their sixth
+digit (flo_ghz 0.602239 against 0.602235 at tt, clock_swing_min_mv 177.028 against 177.031 at ff).
+The bench keeps the default solver, so that every figure stays exactly as it was.
+
+Before and after
+----------------
 
 .. list-table::
    :header-rows: 1
@@ -55,64 +118,103 @@ within 1.2% of the old figure.
      - tt now
      - ss before
      - ss now
+     - ff before
+     - ff now
    * - flo_ghz (div_low)
-     - 0.6013
-     - 0.6013
-     - 0.6005
-     - 0.6006
+     - 0.602235
+     - 0.602235
+     - 0.599239
+     - 0.599239
+     - 0.71684
+     - 0.71684
    * - fhi_ghz (div_high)
-     - 1.4451
-     - 1.4451
-     - 1.2788
-     - 1.2788
+     - 1.45368
+     - 1.45368
+     - 1.32687
+     - 1.32687
+     - 1.45647
+     - 1.45647
    * - search_code_fails (div_search_code)
      - 0
      - 0
      - 0
      - 0
+     - 0
+     - 0
    * - tail_saving_pct (tail_saving)
-     - 8.12
-     - 8.09
-     - 6.35
-     - 6.28
+     - 8.08374
+     - 8.08374
+     - 6.25359
+     - 6.25359
+     - 8.7779
+     - 8.7779
    * - fallback_flo_ghz
-     - 0.7001
-     - 0.7001
-     - 0.6992
-     - 0.6992
+     - 0.704835
+     - 0.704835
+     - 0.703646
+     - 0.703646
+     - 0.715966
+     - 0.715966
    * - fallback_fhi_ghz
-     - 1.2021
-     - 1.2022
-     - 1.1983
-     - 1.1984
+     - 1.20129
+     - 1.20129
+     - 1.20231
+     - 1.20231
+     - 1.2034
+     - 1.2034
    * - cin_ff
-     - 19.09
-     - 19.09
-     - 20.85
-     - 20.85
-   * - Run time (s)
-     - 302
-     - 186
-     - 272
-     - 177
+     - 19.1046
+     - 19.1046
+     - 20.9319
+     - 20.9319
+     - 18.8851
+     - 18.8851
+   * - Time points, whole bench
+     - 48,897
+     - 46,030
+     - 48,272
+     - 45,187
+     - 50,315
+     - 47,605
+   * - CPU of one ngspice run (s)
+     - 222.6
+     - 206.0
+     - 225.9
+     - 213.5
+     - 285.9
+     - 281.4
 
-Runs: ``signoff sim signoff/biequad.toml div`` at tt and ss on scratch copies
-of the tree before and after this change (before: commit 186005a's bench at
-tt and e075cac's at ss, which lacks only the trim-off map point), two runs at a time on the 8-core machine, so the times are wall clock
-of a run on one core. The steps taken fell from 80402 to 48925 at tt and from
-76151 to 48804 at ss. The old
-bench also counted the fallback's band-top run as an unreached sweep point,
-because the step count of the NG sweep ran on into it. It is now reset, so
-sweep_unreached reads 0 at tt and 1 at ss (it read 1 and 2).
+Every other printed figure and every run's measurements are unchanged as well, and so is the ff
+run at 125 C and 1.71 V (flo_ghz 0.645092, fhi_ghz 1.45034, 35 runs). The figures come from
+``signoff sim signoff/biequad.toml div --corner C --schematic`` on scratch copies of commit 9f1220e
+with the three includes of 24bd557 (the same bench), before and after this change. The CPU times
+come from the decks that signoff wrote at each corner, run in plain ngspice, before and after at
+the same time at ss and ff and one after the other at tt, and the time points from the same decks
+with an echo of each run's length added. The machine was shared with other helpers' simulations, and a repeat of the ff pair took
+307.5 s before and 321.8 s after, so the CPU time of one run moves by 10% or more and the time
+points are the measure to trust. The cut is about 6% of them at every corner.
 
-With tests/faults/ng_diode.patch applied, the bench still fails div_low at
-ss: flo_ghz is 1.0014 (code 1 is the only one that divides at the band top)
-and search_code_fails is 17, against 1.0011 and 17 with the bench before the
-margin and map changes.
+With tests/faults/ng_diode.patch applied, the bench still fails div_low at ss: flo_ghz is 1.20472
+(only code 1 divides at the band top) and search_code_fails is 17, as in a CI run on 6b30d45.
 
-With the ring's coarse trim in place (commit 30c60e1's tree) the bench maps
-a trim ratio of 1.050 at the top of band 7 at tt and 1.049 at ss, places its
-targets on all sixteen band codes, and gives div_high 1.4537 GHz at tt and
-1.3265 GHz at ss (band 7 with the trim reaches 1.249 GHz at VREF_HI at ss,
-against 1.190 GHz without it). div_low is 0.6023 and 0.5992 GHz, with no
-search code failure.
+The earlier cut
+---------------
+
+The div bench took about 5 minutes a corner (302 s at tt and 272 s at ss, 40 and 39 runs). Every
+run then settled for 6 ns and 8 ring cycles, judged 6 output periods and ran 3 cycles past them,
+sized from 0.85 of the last point's frequency on the ring map.
+
+A run of band 7 at VREF_HI shows the ring at its final period from the fourth cycle after the kick
+and the divider toggling from about 4 ns. What takes longer is CKI: the buffers' OE synchronizers
+need two divided clocks before the output gate opens, and at 0.63 GHz the first CKI edge came at
+11.2 ns, about 7 ring cycles after the start. That cut settled for 2 ns and 6 cycles (6 ns and 8 at
+the band-top code sweep and the fallback's band top), judged 4 output periods and ran 1 cycle past
+them. It took tt from 302 to 186 s and ss from 272 to 177 s, and the steps from 80,402 to 48,925 at
+tt and from 76,151 to 48,804 at ss (commit 186005a's bench at tt and e075cac's at ss before, two
+runs at a time on the 8-core machine).
+
+The latch tail current creeps for tens of ns after each start, because the 1.6 pF of tail gates on
+VTAIL follow the tail nodes slowly. With the short settling everywhere, tail_saving moved from 8.12
+to 7.72% at tt and from 6.35 to 5.69% at ss, so the two runs that give the NG and fallback tail
+currents kept the long settling (8.09% at tt and 6.28% at ss). With ng_diode.patch, that bench gave
+flo_ghz 1.0014 at ss.
