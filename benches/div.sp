@@ -5,7 +5,7 @@ div: divide-by-2 range over the NG codes and the fallback, driven by the three-s
 .include analog/ringstage.spice
 .include analog/coil.spice
 .include analog/cml2cmos.spice
-.option num_threads=1 method=trap
+.option num_threads=1 method=trap klu
 
 .csparam supply={vdd}
 
@@ -340,8 +340,25 @@ while const.going > 0
     let ni = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
     let sdiv = (v(qp) - v(qn)) gt 0
     let nq = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
+
+    * CKI is counted over a window of the same length that starts half an
+    * output period before its first rise after tr1. The buffer's delay is
+    * still settling by tens of ps after OE opens, and on the ring's own
+    * window an edge could land on either boundary and be counted twice.
     let sdiv = v(clki) gt 0.5*const.vsup
-    let nc = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
+    let rc = sdiv[1,n-1]*(1 - sdiv[0,n-2])
+    let after = rc*(tt ge tr1)
+    let nc = 0
+    if mean(after) > 0
+      let tc0 = vecmin(tt*after + (1 - after)*1)
+      let cstart = tc0 - tin
+      let cend = cstart + 2*const.nwin*tin
+      if cend < tend
+        let nc = floor(mean(rc*(tt ge cstart)*(tt lt cend))*(n - 1) + 0.5)
+      else
+        let nck = ncheck
+      end
+    end
     let runok = (ni = const.nwin)*(nq = const.nwin)*(nc = const.nwin)
 
     * I must hold its phase to the ring over the window, and Q must lag I by

@@ -2,7 +2,7 @@ quad: divider and I/Q buffers at 600 MHz from the three-stage ring, quadrature, 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include analog/bias.spice
 .include analog/ring.spice
-.option num_threads=1 method=trap
+.option num_threads=1 method=trap klu
 
 .csparam supply={vdd}
 

@@ -3,7 +3,7 @@
 .include analog/bias.spice
 .include analog/ring.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option num_threads=1 method=trap
+.option num_threads=1 method=trap klu
 
 * supplies, ring apart from the bias, the divider and the buffers
 Vbias vdd_bias 0 {vdd}

@@ -53,7 +53,7 @@ def deck_head(title, header, netlist):
         f".include {netlist}",
         f".include {ROOT / 'analog' / 'ring.spice'}",
         f".include {kit_cells()}",
-        ".option num_threads=1 method=trap",
+        ".option num_threads=1 method=trap klu",
         "",
     ])
 

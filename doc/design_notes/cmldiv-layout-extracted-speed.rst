@@ -4,8 +4,10 @@ Divider layout: the band search's code at the top of band 7
 The first extracted divider lost one point of the band search's map. The
 div bench at tt (`signoff sim signoff/cmldiv.toml div --corner tt`) ran code
 4 at the ring's band tops and bottoms, and at the top of band 7 with the trim
-on (1.476 GHz) the extracted divider slipped a cycle (counts 4 4 5), where
-the schematic had divided at 1.485 GHz. So search_code_fails went from 0 to
+on (1.476 GHz) the run counted 4 4 5 (IP-IN, QP-QN and CKI), where the
+schematic had counted 4 4 4 at 1.485 GHz. The extra edge was CKI's, on the
+boundary of the count window, and I and Q divided
+(cmldiv-div-bench-cki-window.rst). So search_code_fails went from 0 to
 1, which the div_search_code row of signoff/biequad.toml does not allow. The
 other figures hardly moved.
 
@@ -19,7 +21,7 @@ other figures hardly moved.
      - fallback_flo_ghz
      - fallback_fhi_ghz
      - cin_ff
-   * - schematic with estimated wire loads (/tmp/lead7/div_cmldiv_sch)
+   * - schematic with estimated wire loads (signoff/cmldiv.toml div with --schematic, 24bd557)
      - 0.6022
      - 1.4537
      - 0

@@ -51,10 +51,12 @@ divider's netlist swapped:
      - 4 4 5
      -
 
-So the pieces themselves cost the point nothing in the benches' models, but
-the divider has less than 2 fF of margin a mid node at the top of band 7,
-and the wiring to four pieces a load takes more than that. Moving the loads
-next to the centre line saves about 1 fF a mid node, which is not enough.
-The fix is not made. The split loads stay in 3e7dc66 for the quad bench's
-mismatch run, which has to show what the matching gains against this
-point.
+So the pieces themselves cost the point nothing in the benches' models, and
+1 to 2 fF more a mid node decides it. In every failing case the counts were
+4 4 5: I and Q divided, and CKI counted one edge too many. The waveforms of
+the same point at ss showed CKI's delay still settling when the count window
+opened, with its first edge on the window's start, and the capacitance on
+the mid nodes moves that edge. The div bench now counts CKI over a window
+anchored on its own edges, and with it the split loads of d4a7ee2 give
+search_code_fails 0 at tt and ss (cmldiv-div-bench-cki-window.rst). The
+split loads stay.

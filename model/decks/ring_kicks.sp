@@ -4,7 +4,7 @@
 .include @NETLIST@
 .include @ROOT@/analog/ring.spice
 .include ring_setup.spice
-.option num_threads=1 method=trap
+.option num_threads=1 method=trap klu
 
 ikick 0 ckp pwl(@KICKS@)
 
