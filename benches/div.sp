@@ -161,6 +161,10 @@ let fprev = 0
 let short = 0
 let longer = 0
 let tnext = 0
+let late = 0
+let slow = 0
+let longlead = 8
+let longsettle = 6e-9
 
 let going = 1
 while const.going > 0
@@ -282,9 +286,9 @@ while const.going > 0
   end
   let const.runlead = const.nlead
   let const.runsettle = const.settle
-  if const.phase = 2 | const.phase = 5
-    let const.runlead = 8
-    let const.runsettle = 6e-9
+  if const.phase = 2 | const.phase = 5 | const.slow > 0
+    let const.runlead = const.longlead
+    let const.runsettle = const.longsettle
   end
   let ncount = const.runlead + 2*const.nwin + 1
   let tstop = const.runsettle + ncount/(0.97*fexp) + 4*tstep
@@ -318,6 +322,7 @@ while const.going > 0
   let ni = -1
   let nq = -1
   let nc = -1
+  let const.late = 0
   let drift = -1
   let lag = -1
   if nck > ncheck
@@ -341,24 +346,19 @@ while const.going > 0
     let sdiv = (v(qp) - v(qn)) gt 0
     let nq = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
 
-    * CKI is counted over a window of the same length that starts half an
-    * output period before its first rise after tr1. The buffer's delay is
-    * still settling by tens of ps after OE opens, and on the ring's own
-    * window an edge could land on either boundary and be counted twice.
+    * CKI is counted over a window of the same length that ends at its last
+    * rise before tr2 and starts half an output period after a rise. The
+    * buffer's delay is still settling by tens of ps after OE opens, and on
+    * the ring's own window an edge could land on either boundary.
     let sdiv = v(clki) gt 0.5*const.vsup
     let rc = sdiv[1,n-1]*(1 - sdiv[0,n-2])
-    let after = rc*(tt ge tr1)
+    let before = rc*(tt lt tr2)
     let nc = 0
-    if mean(after) > 0
-      let tc0 = vecmin(tt*after + (1 - after)*1)
-      let cstart = tc0 - tin
-      let cend = cstart + 2*const.nwin*tin
-      if cend < tend
-        let nc = floor(mean(rc*(tt ge cstart)*(tt lt cend))*(n - 1) + 0.5)
-      else
-        let nck = ncheck
-      end
+    if mean(before) > 0
+      let tcl = vecmax(tt*before)
+      let nc = floor(mean(rc*(tt gt tcl - (2*const.nwin - 1)*tin)*(tt le tcl))*(n - 1) + 0.5)
     end
+    let const.late = (ni = const.nwin)*(nq = const.nwin)*(nc ne const.nwin)
     let runok = (ni = const.nwin)*(nq = const.nwin)*(nc = const.nwin)
 
     * I must hold its phase to the ring over the window, and Q must lag I by
@@ -409,6 +409,14 @@ while const.going > 0
     let redo = 1
   end
 
+  * Where I and Q divide but CKI has not come through yet, the divider was
+  * slow to start from its kick (about 6 ns at ss and -40 C). Such a run is
+  * repeated once with the band top's long settling.
+  if redo = 0 & const.late > 0 & const.slow = 0 & const.runsettle < const.longsettle
+    let const.slow = 1
+    let redo = 1
+  end
+
   * A placed point that lands more than 3% off its target, or a band top
   * under the divider's limit, gets up to two corrections along the band's
   * own slope.
@@ -441,6 +449,7 @@ while const.going > 0
   if redo = 0
     let const.tries = 0
     let const.longer = 0
+    let const.slow = 0
 
     if const.phase = 1
       * ring map at code 4
