@@ -19,9 +19,10 @@ code 9 is capacitor band 4 with the trim on. Between VREF_LO + 60 mV and VREF_HI
 bench, ecd6eec).
 
 Every figure below names its source: schematic (transistor netlists with junction areas and estimated
-wire loads, simulated in ngspice 45 with the kit's models), model (the phase-domain model at the
-corner's block measurements) or extracted (the drawn divider, not drawn yet). No figure here comes
-from an extracted layout. The corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V,
+wire loads, simulated in ngspice 45 with the kit's models), extracted (the same, with the divider's
+netlist extracted from its layout in place of its schematic) or model (the phase-domain model at the
+corner's block measurements). From commit f2ca542 on, every bench that holds the divider (ring, div,
+quad, loop, fallback and the model's block measurements) simulates its extracted netlist. The corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V,
 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 Pins
@@ -91,10 +92,11 @@ Performance
 -----------
 
 Each figure below was made by ``signoff sim signoff/biequad.toml BENCH --corner C`` on the commit
-named in the run column, one corner a run, on the schematic (ring, div, quad, pump, mmd, loop), by
-the phase-domain model at that corner's block fits (model) or on the RTL (logic). The quad rows at ss
-and ff come from ``make quad-corners``. The CI sign-off run repeats every bench at every corner of its
-rows.
+named in the run column, one corner a run, on the netlists named there, by the phase-domain model at
+that corner's block fits (model) or on the RTL (logic). The div rows come from ``make layout-compare``,
+and the quad rows at ss and ff from ``make quad-corners``. A row whose run predates the layout
+(f2ca542) was simulated with the divider's schematic. The CI sign-off run repeats every bench at every
+corner of its rows on the extracted divider.
 
 .. list-table::
    :header-rows: 1
@@ -154,56 +156,55 @@ rows.
      - 37.9, 10.5
      - 53.0, 14.0
      - schematic, ring bench, 789f05f
-   * - Divider range in NG mode, codes 1 to 7 (GHz)
+   * - Divider range in NG mode at the searched code 4 (GHz)
      - 0.8 to 1.25
-     - 0.6023 to 1.4537
-     - 0.5992 to 1.3265
-     - 0.742 to 1.457
-     - schematic, div bench driven by the ring, tt and ss on 30c60e1 with the wider loads of bd8aa59,
-       ff on 0de91c3 (before the trim and the wider loads)
+     - 0.6017 to 1.4531
+     - 0.5992 to 1.3240
+     - 0.7151 to 1.4565
+     - extracted, div bench driven by the ring, ``make layout-compare`` on 1bea21f
    * - Divider range in NG mode at ff, 125 C, 1.71 V (GHz)
      - 0.8 to 1.25
      -
      -
-     - 0.708 to 1.451
-     - schematic, div bench with the wider loads of bd8aa59
+     - 0.6439 to 1.4498
+     - extracted, div bench, as above
    * - Band search code 4 at each capacitor band's bottom and top (points that fail)
      - 0
      - 0 of 17
      - 0 of 17
-     - 0 of 16
-     - schematic, div bench, as above
+     - 0 of 17
+     - extracted, div bench, as above
    * - Divider range in fallback, code 0 (GHz)
      - printed only
-     - 0.7001 to 1.2022
-     - 0.6992 to 1.1984
-     - 0.741 to 1.205
-     - schematic, div bench, tt and ss on 66ceb37 (before the wider loads), ff on 0de91c3
+     - 0.7048 to 1.2021
+     - 0.7041 to 1.2040
+     - 0.7144 to 1.2037
+     - extracted, div bench, as above
    * - Divider tail saving against the fallback (%)
      - at least 20 (stretch)
-     - 8.09
-     - 6.28
-     - 8.8
-     - schematic, div bench, as above
+     - 6.54
+     - 4.34
+     - 7.29
+     - extracted, div bench, as above
    * - Quadrature error at 600 MHz, worst of 30 samples (deg)
      - at most 3
-     - 9.47 (missed)
-     - 4.84 (missed)
-     - 5.02 (missed)
-     - schematic, quad bench driven by the ring, seeds 1 to 30; tt 0b294ca, ss and ff ``make
-       quad-corners`` on d1d8ba4
+     - 6.25 (missed)
+     - 5.89 (missed)
+     - 6.39 (missed)
+     - extracted, quad bench driven by the ring, seeds 1 to 30; tt on 26beadd, ss and ff ``make
+       quad-corners`` on 1bea21f
    * - Buffered duty cycle at 600 MHz, 30 samples (%)
      - 47.5 to 52.5
-     - 47.84 to 52.11
-     - 47.02 to 51.11 (missed)
-     - 48.22 to 53.11 (missed)
-     - schematic, quad bench, as above
+     - 48.04 to 52.48
+     - 47.38 to 51.85 (missed)
+     - 48.84 to 53.41 (missed)
+     - extracted, quad bench, as above
    * - Buffered I/Q skew at 600 MHz, worst of 30 samples, rising and falling (deg)
      - design target 3
-     - 10.95, 11.41
-     - 6.04, 7.56
-     - 6.89, 8.50
-     - schematic, quad bench, tt 1d9ec0e, ss and ff ``make quad-corners`` on d1d8ba4
+     - 6.50, 8.18
+     - 6.46, 7.04
+     - 6.48, 8.85
+     - extracted, quad bench, as above
    * - MMD periods that differ from the ratio applied, with ratios 6, 14 and 15 back to back
      - 0
      - 0 of 50
@@ -236,46 +237,47 @@ rows.
      - schematic, pump bench with a fixed ring gain of 240 MHz/V, b70adf8
    * - Bandwidth fc, lowest and highest over N = 8 to 12 (MHz)
      - 0.75 to 1.25
-     - 0.825 to 0.916
-     - 0.806 to 0.839
-     - 0.907 to 0.993
-     - model bench, 789f05f
+     - 0.841 to 0.912
+     - 0.822 to 0.853
+     - 0.906 to 0.992
+     - model bench on the extracted divider's block measurements, 1bea21f
    * - Phase margin, lowest over N (deg)
      - at least 55
      - 61.4
-     - 61.1
-     - 60.4
-     - model bench, 789f05f
+     - 61.0
+     - 60.3
+     - model bench, 1bea21f
    * - Jitter, 10 kHz to 25 MHz against the ideal profile, worst over N (ps rms, an estimate)
      - at most 50
-     - 39.7
-     - 39.7
-     - 48.4
-     - model bench, 789f05f
+     - 42.5
+     - 39.9
+     - 48.3
+     - model bench, 1bea21f
    * - Spread depth, lowest and highest over N (%)
      - 0.45 to 0.50
      - 0.480 to 0.488
      - 0.481 to 0.487
      - 0.479 to 0.489
-     - model bench, 789f05f
+     - model bench, 1bea21f
    * - Loop locked, N = 12, NG mode (two-run split)
      - 1
      - 1
      - 1
      - 1
-     - schematic and behavioural, loop bench, tt and ff 217150d, ss ab6a4d5
+     - loop bench, tt extracted on 1bea21f (settled in 1.42 us); ss (ab6a4d5) and ff (217150d) on
+       the schematic
    * - Model against the transistor cycles after a 5 ns REF step (%)
      - at most 20
-     - 4.4
+     - 4.3
      - 6.4
      - 1.9
-     - loop bench, tt and ff 217150d, ss ab6a4d5
+     - loop bench, as above
    * - Supply power, N = 12, NG mode, spread on (mW)
      - at most 25
-     - 9.153
+     - 9.238
      - 9.321
      - 9.843
-     - schematic, loop bench's transistor cycles, tt and ff 217150d, ss ab6a4d5
+     - loop bench's transistor cycles, as above
    * - Fallback loop locked, N = 12, code 0
      - 1
      - 1
@@ -304,13 +306,15 @@ The quadrature error misses with the ring's own drive, about 0.22 V pp a side, b
 divider's clock devices turn into timing error at the slow clock crossing. In one sample the error
 fell from 6.80 to 0.56 deg with the mismatch of the clock devices and the bias replica removed, while
 the ring's stages hardly matter, because the coupling capacitors remove the DC part of their offsets.
-Wider divider loads (bd8aa59) cut the load resistors' mismatch from about 1.7 to 0.7%. With them and
-the ring's trim the buffered duty holds at tt (47.84 to 52.11% on 0b294ca), with little margin at
-the top, because an earlier run of the same loads, whose random draws differ, reached 52.80%. Of the
-30 samples, 9 are still over 3 deg, and the worst reads 9.47 deg (rms 3.61 deg). Every netlist change
-draws new random values, and on bd8aa59 the same bench gave 4.72 deg (rms 2.86 deg). ``make quad-corners`` on d1d8ba4 gave 4.84 deg at worst at ss (10 of
-30 samples over 3 deg) and 5.02 deg at ff (14 over), and the duty misses there: 47.02% at ss (3
-samples under 47.5%) and 53.11% at ff (5 samples over 52.5%) (doc/design_notes/cmldiv-quadrature-mismatch.rst).
+Wider divider loads (bd8aa59) cut the load resistors' mismatch from about 1.7 to 0.7%, and the drawn
+loads are two parallel pieces each, interleaved with their partners. With them and the ring's trim the
+buffered duty holds at tt on the extracted divider (48.04 to 52.48% on 26beadd), 0.02 points inside
+its upper limit. Of the 30 samples, 10 are still over 3 deg, and the worst reads 6.25 deg (rms
+2.81 deg). Every netlist change draws new random values: on the schematic the same bench gave 9.47 deg
+(0b294ca) and 4.72 deg (bd8aa59). ``make quad-corners`` on the extracted divider (1bea21f) gave 5.89 deg
+at worst at ss (7 of 30 samples over 3 deg) and 6.39 deg at ff (10 over), and the duty misses there:
+47.38% at ss (1 sample under 47.5%) and 53.41% at ff (7 samples over 52.5%)
+(doc/design_notes/cmldiv-quadrature-mismatch.rst).
 
 The specification's ranges also allow corners that pair devices and passives the other way, which the
 locked corners do not. ``make crossings-ring`` runs the ring and bias benches at four of them, kept in
@@ -322,12 +326,171 @@ started at 0.810 GHz, above the 0.796 GHz that N = 8 needs at the spread's botto
 13.03 uA there and within 1.1% of the beta multiplier at the locked corners
 (doc/design_notes/ring-crossing-corners.rst, bias-ring-core.rst).
 
+Layout of the divider
+---------------------
+
+The divider with its NG cell is drawn by layout/cmldiv.tcl, a Magic script that places the kit's
+device generators, the two MIM coupling capacitors and the res_high_po bodies and wires them
+(``make layout``). The coils stay outside the cell as pi models on MIP, MIN, MQP and MQN. The I latch
+lies left of the centre line and the Q latch is its mirror image. The data, hold and NG pairs are
+common-centroid (ABBA), each load is two parallel 11.55 um pieces drawn ABBA with its partner, and a
+dummy closes every transistor row. The two clock tracks cross over at the centre line, so that the
+four clock devices see equal routes. doc/design_notes/cmldiv-layout.rst describes the floorplan.
+
+.. image:: plots/cmldiv_layout.png
+
+``signoff run signoff/cmldiv.toml --only drc,lvs,pex`` on 3e7dc66 found no DRC error in the kit's
+KLayout deck or in Magic's full rules and an LVS match, and gave an area of 6,115 um2 (61.8 by
+98.9 um) and 420.7 fF of extracted wiring capacitance. The fast nodes carry far more than the 3 to
+5 fF that the schematic had assumed: IP, IN, QP and QN 14.7 to 15.4 fF, the mid nodes 13.1 to
+13.3 fF and GCKP and GCKN 15.9 fF. The ring sees 21.8 fF at each clock input at tt (cin, div bench),
+against 19.1 fF with the schematic.
+
+The table compares the schematic with its estimated wire loads and the extracted divider at the
+three corners. It was written by benches/layout_compare.py from the div bench of the CI run of
+0a92835 and the quad bench without mismatch on 9f1220e (schematic), and from ``make layout-compare``
+on 1bea21f and the quad bench's 30 samples at tt on 26beadd (extracted). The skew rows are the
+buffered I/Q skew at 600 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt, sch.
+     - tt, ext.
+     - ss, sch.
+     - ss, ext.
+     - ff, sch.
+     - ff, ext.
+   * - div_low
+     - GHz
+     - 0.6022
+     - 0.6017
+     - 0.5992
+     - 0.5992
+     - 0.7168
+     - 0.7151
+   * - div_high
+     - GHz
+     - 1.454
+     - 1.453
+     - 1.327
+     - 1.324
+     - 1.456
+     - 1.456
+   * - fallback range, bottom
+     - GHz
+     - 0.7048
+     - 0.7048
+     - 0.7036
+     - 0.7041
+     - 0.716
+     - 0.7144
+   * - fallback range, top
+     - GHz
+     - 1.201
+     - 1.202
+     - 1.202
+     - 1.204
+     - 1.203
+     - 1.204
+   * - quad_error, no mismatch
+     - deg
+     - 0.1116
+     - 0.2348
+     - 0.02304
+     - 0.6225
+     - 0.02718
+     - 0.1631
+   * - duty, lower, no mismatch
+     - %
+     - 49.95
+     - 50
+     - 49.19
+     - 49.25
+     - 50.82
+     - 50.86
+   * - duty, upper, no mismatch
+     - %
+     - 49.95
+     - 50
+     - 49.2
+     - 49.25
+     - 50.83
+     - 50.87
+   * - buffered I/Q skew, rising
+     - deg
+     - 0.1238
+     - 0.2736
+     - 0.02689
+     - 0.689
+     - 0.0263
+     - 0.2034
+   * - buffered I/Q skew, falling
+     - deg
+     - 0.1281
+     - 0.2769
+     - 0.08418
+     - 0.6382
+     - 0.03171
+     - 0.2207
+   * - quad_error, worst of the samples at tt
+     - deg
+     - 9.472 (30)
+     - 6.249 (30)
+     - 
+     - 
+     - 
+     - 
+   * - duty, lowest of the samples at tt
+     - %
+     - 47.84 (30)
+     - 48.04 (30)
+     - 
+     - 
+     - 
+     - 
+   * - duty, highest of the samples at tt
+     - %
+     - 52.11 (30)
+     - 52.48 (30)
+     - 
+     - 
+     - 
+     - 
+
+The extraction moves the ends of both ranges by at most 3 MHz, and code 4 still divides at every
+band's bottom and top. It adds a systematic quadrature error of 0.1 to 0.6 deg, largest at ss, from
+the small differences between the I and Q wiring. The worst of the 30 samples fell from 9.47 to
+6.25 deg (rms 2.81 deg, 10 samples over 3 deg), but the split loads and the extracted devices draw new
+random values, so the two figures compare two sets of draws more than two netlists. The highest duty
+of the samples, 52.48%, lies 0.02 points inside its limit.
+
+With the extracted divider the ring runs slightly slower at tt (its capacitor bands from 0.599 to
+1.472 GHz against 0.600 to 1.479, window overlap 3.57%, margin 165.9 mV, ring bench on 1bea21f), and
+at N = 8 the calibration picks band code 4 where it had picked 3 at tt. That band's higher gain raises
+the bandwidth at N = 8 to 0.841 MHz and the jitter estimate from 39.7 to 42.5 ps there.
+
+``make crossings-div`` ran the extracted divider, driven by the ring, at the four crossings of
+benches/crossings.toml. At ss with -40 C and 1.71 V the first run on 1bea21f found the search code
+failing at 6 band edges, because the extracted divider takes about 6 ns to start from its kick there
+and the buffered clock had not come through when the count began. The div bench now repeats such a
+run with the band top's longer settling, and the same crossing then gives an NG range of 0.606 to
+1.458 GHz with no search code failure (doc/design_notes/cmldiv-div-bench-cki-window.rst). At ff with
+125 C and 1.71 V the NG range is 0.644 to 1.450 GHz, at ss with low R and C at 125 C 0.669 to
+1.441 GHz and at ff with high R and C at -40 C 0.602 to 1.460 GHz, each with no search code failure
+(1bea21f). As on the schematic, the fallback does not divide at the two hot crossings with low
+resistors, where it is not required (doc/design_notes/cmldiv-crossing-corners.rst).
+
 Calibration
 -----------
 
 At each corner the model bench runs the logic's own calibration (the RTL in Icarus under cocotb) from
 reset against the time-domain model built from that corner's block measurements. The codes it picked
-(band code, NG code, ICP code) are these (model bench, ab6a4d5, and the same on 789f05f).
+(band code, NG code, ICP code) are these (model bench on the extracted divider, 1bea21f). Against the
+schematic divider (ab6a4d5 and 789f05f) only N = 8 moved, from band code 3 to 4 at tt and from ICP
+code 9 to 10 at ss.
 
 .. list-table::
    :header-rows: 1
@@ -337,8 +500,8 @@ reset against the time-domain model built from that corner's block measurements.
      - ss
      - ff
    * - 8
-     - 3, 4, 5
-     - 7, 4, 9
+     - 4, 4, 5
+     - 7, 4, 10
      - 0, 4, 2
    * - 9
      - 6, 4, 5
@@ -357,7 +520,7 @@ reset against the time-domain model built from that corner's block measurements.
      - 15, 4, 11
      - 8, 4, 3
 
-The ICP codes leave 5 codes to spare below and 9 above at tt, 9 and 4 at ss, and 2 and 12 at ff. The
+The ICP codes leave 5 codes to spare below and 9 above at tt, 10 and 4 at ss, and 2 and 12 at ff. The
 choice of the band code whose lock voltage lies nearest VREF_MID leaves at least 60 mV to either
 threshold (window_margin). The offsets of the preset buffer and of the window comparators take at most
 19.8 mV of it over 30 samples at tt, ss and ff (``make preset-mismatch`` on 1d97ba4, schematic). The
@@ -460,9 +623,9 @@ from their benches (not in the sign-off configuration), the rest from the sign-o
      - 5
      - ring bench, capacitor band 4, 0.9 V, ecd6eec
    * - cmldiv
-     - 2.57
+     - 2.61
      - 4
-     - div bench (signoff sim), 1.2 GHz, code 4
+     - div bench, extracted, 1.2 GHz, code 4, 1bea21f
    * - cml2cmos
      - 1.24 each
      - 1.5 each
@@ -480,16 +643,16 @@ Open items
 
 signoff/pending lists every open item with its reason and best figure. These are still open:
 
-* The quadrature error misses with the ring's own drive, 9.47 deg at worst at tt against 3 (rms
-  3.61 deg, 0b294ca; 4.72 deg and rms 2.86 deg on bd8aa59, whose random draws differ). Of three sizing attempts the best, with clock devices and coupling capacitors
-  of twice the area, gave 4.97 deg with 66% more input capacitance on the ring. About twice the
-  ring's swing at the divider's input is needed and has not been tried yet
-  (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt with the wider loads,
-  and miss at ss (47.02%) and ff (53.11%) in ``make quad-corners`` on d1d8ba4.
+* The quadrature error misses with the ring's own drive, 6.25 deg at worst at tt on the extracted
+  divider against 3 (rms 2.81 deg, 26beadd; 9.47 and 4.72 deg on the schematic, whose random draws
+  differ). Of three sizing attempts the best, with clock devices and coupling capacitors of twice the
+  area, gave 4.97 deg with 66% more input capacitance on the ring. About twice the ring's swing at
+  the divider's input is needed and has not been tried yet
+  (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt, 0.02 points inside the
+  upper limit, and miss at ss (47.38%) and ff (53.41%) in ``make quad-corners`` on 1bea21f.
 * The OpenROAD flow on the logic is not built, so the route, setup and hold rows have no figures.
-* The divider with its NG cell is not drawn. The div and quad rows are judged on the schematic with
-  estimated wire loads until it is, and the analog configuration with its row on the drawn divider
-  and the planted fault of a missing contact on the NG tail come with the layout.
+* The loop rows at ss and ff, the fallback's lock at tt and the ring rows at ss and ff were last run
+  by hand with the schematic divider. The CI sign-off run judges them on the extracted divider.
 * ``make fallback-full`` has been run at tt only.
 * The window rows are judged without mismatch. Over 30 seeds at tt IB_RING spreads 5.96% (one sigma),
   and at ff band code 0 starts at 0.781 GHz, 1.9% under the 0.796 GHz that N = 8 needs at the

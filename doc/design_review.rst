@@ -110,7 +110,10 @@ until it is.
      - serious
      - Once the divider is drawn, a fault patched into its SPICE moves nothing.
      - The NG diode fault also patches the layout script, and its build extracts again.
-     - Pending with the layout.
+     - The ng_diode fault entry of signoff/biequad.toml (tests/faults/ng_diode.patch, built with
+       ``make layout``), run by every CI sign-off: the patched copy extracts with its NG pairs as
+       diodes and fails div_low. The layout's own fault, a missing contact on the NG tail
+       (tests/faults/ng_tail_contact.patch), fails LVS in signoff/cmldiv.toml.
    * - R13
      - moderate
      - The lock test averaged the REF-to-FB offset over 8 cycles with a 300 ps window, which the MASH

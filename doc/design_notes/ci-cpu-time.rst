@@ -22,3 +22,29 @@ mmd, tt   136 s, 132 s              identical rows one after the other
 
 The quad bench also starts its band walk one band higher (commit 44d2a4b), which saves one 12 ns
 run a sample at tt and leaves all 30 samples' figures unchanged.
+
+The extracted divider
+---------------------
+
+The extracted divider has 108 transistors where the schematic has 41, because the generators' fingers
+and the row-end dummies come out as devices of their own, and 287 capacitors. The div bench
+at tt took 282 s of CPU a run on it (layout of d4a7ee2), against 232 s on the schematic in the CI run
+of 0a92835, and the quad bench's 30 samples at tt took 1,883 s against about 1,650 s. The configuration
+of the drawn divider runs the div bench three times more, so the div bench now runs ten times in CI
+(four corners in signoff/biequad.toml, three in the NG diode fault and three in signoff/cmldiv.toml).
+
+Two changes take most of that back without moving a figure:
+
+* The div bench sizes each run closer to the frequency it expects (commit 3097bbb,
+  doc/design_notes/cmldiv-div-bench-runtime.rst).
+* The div, quad and ring benches and the model's transient decks use the KLU solver, as the mmd,
+  pump and loop benches already did. None of them runs .noise, which KLU breaks.
+
+========= =========================== ======================= =====================================
+Bench, tt Before and after (CPU, s)   Figures                 Runs
+========= =========================== ======================= =====================================
+ring      215, 192                    identical               side by side, trees d4a7ee2 and 1bea21f
+div       282, 205                    identical               d4a7ee2 with the CKI window, 1bea21f
+quad      43.5 with KLU               identical to 3e7dc66's  one run without mismatch
+model     320, 318                    identical               3097bbb, 1bea21f
+========= =========================== ======================= =====================================

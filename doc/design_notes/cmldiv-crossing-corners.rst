@@ -67,3 +67,18 @@ With that much current code 0 free-runs, for example 18 I edges in 12 ring
 periods at 1.27 GHz at ff, while CKI still counts the right 6. The fallback
 is required at tt only, where it divides from 0.70 to 1.20 GHz, and NG mode
 divides at these crossings, so we list the case here rather than mend it.
+
+The extracted divider at the crossings
+--------------------------------------
+
+``make crossings-div`` ran the same four crossings on the extracted divider
+(1bea21f). Three of them held every NG-mode figure with no search code
+failure: ff, 125 C, 1.71 V gave 0.644 to 1.450 GHz, ss with low R and C at
+125 C 0.669 to 1.441 GHz, and ff with high R and C at -40 C 0.602 to
+1.460 GHz. At ss, -40 C, 1.71 V the search code failed at 6 band edges from
+band 4's top up, and div_high read 1.269 GHz. I and Q divided at those
+points, but the extracted divider took about 6 ns to start from its kick and
+CKI had not come through when the count began. With the div bench's rerun of
+such a point (cmldiv-div-bench-cki-window.rst) that crossing gives 0.606 to
+1.458 GHz with no failure. The fallback still does not divide at the two hot
+crossings with low resistors, as on the schematic.

@@ -22,11 +22,29 @@ CKI's first edges onto the boundary. Added capacitance on the mid nodes moves
 that edge too, which is why 1 fF more a mid node passed and 2 fF failed in
 the single-point runs of cmldiv-layout-split-loads-speed.rst.
 
-The bench now counts CKI over a window of the same length that starts half
-an output period before CKI's own first rise after the ring's window opens,
-so both ends fall between CKI edges. A run too short to hold that window
-counts as short and runs again at twice the length. I and Q keep the ring's
-window, and the phase checks are unchanged.
+The bench now counts CKI over a window of the same length anchored on its
+own edges, so both ends fall between CKI edges. A first version started the
+window half an output period before CKI's first rise after the ring's window
+opened (commit 1bea21f). Its end then often lay past the run's end, and 2 to
+4 runs a corner were repeated at a greater length (42 to 44 runs at tt, ss
+and ff in ``make layout-compare`` on 1bea21f, against 40). The window now
+ends at CKI's last rise before the ring's window closes and starts seven
+ring periods earlier, which needs no time past the ring's window. I and Q
+keep the ring's window, and the phase checks are unchanged.
+
+Slow start at ss and -40 C
+--------------------------
+
+``make crossings-div`` on 1bea21f gave search_code_fails 6 at ss_cold (ss,
+-40 C, 1.71 V, R and C high), from band 4's top up. I and Q counted 4 at
+each of those points, and CKI counted none. A rerun of band 6's bottom
+(1.203 GHz) with its waveforms written showed the ring starting at 1.6 ns,
+I's first rise at 7.86 ns and CKI's at 10.00 ns. The extracted divider
+takes about 6 ns to leave the balanced point there, so CKI had not come
+through when the window opened at 7.52 ns. On the schematic the same
+crossing had divided at every point (cmldiv-crossing-corners.rst). A run in
+which I and Q divide and CKI does not is now repeated once with the 6 ns and
+8 cycles of settling that the band-top runs use, and judged on that run.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +59,7 @@ window, and the phase checks are unchanged.
      - 1.4531
      - 1
      - 1.478 GHz, counts 4 4 5
-   * - tt, with the CKI window
+   * - tt, first CKI window
      - 0.6017
      - 1.4531
      - 0
@@ -51,12 +69,36 @@ window, and the phase checks are unchanged.
      - 1.3242
      - 1
      - 1.244 GHz, counts 4 4 5
-   * - ss, with the CKI window
+   * - ss, first CKI window
      - 0.5992
      - 1.3240
      - 0
      - 1.243 GHz, counts 4 4 4, drift 0.0253, lag 0.201
+   * - tt, final window and slow-start rerun (tree of 1bea21f with this bench)
+     - 0.6017
+     - 1.4531
+     - 0
+     - 40 runs, as in the CI run of 0a92835
+   * - ss, the same
+     - 0.5992
+     - 1.3240
+     - 0
+     - 40 runs
+   * - ss_cold, first CKI window (1bea21f)
+     - 0.6065
+     - 1.2693
+     - 6
+     - CKI late from band 4's top up
+   * - ss_cold, final window and slow-start rerun
+     - 0.6064
+     - 1.4580
+     - 0
+     - 48 runs, 8 of them repeated with the long settling
 
 The tt "before" row is the run of cmldiv-layout-split-loads-speed.rst. The
-runs with the window were ``signoff sim signoff/biequad.toml div`` at tt and
-ss on a copy of d4a7ee2 with only the bench changed.
+first window's runs were ``signoff sim signoff/biequad.toml div`` at tt and
+ss on a copy of d4a7ee2 with only the bench changed. The final bench ran
+with ``signoff sim`` at tt and ss (signoff/biequad.toml) and at ss_cold
+(benches/crossings.toml) on the tree of 1bea21f with the bench of the next
+commit. The div_high figure at ss_cold rose from 1.2693 to 1.4580 GHz
+because the upward sweep's runs had been cut short by the same late CKI.

@@ -23,10 +23,11 @@ link clocks low.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
-loads) in ngspice 45, or from the phase-domain model at that corner's block measurements, at tt
-(1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Each was made by `signoff sim` of the named
-bench at one corner, on the commit named beside it. doc/datasheet.rst has the full table.
+Every figure below is from transistor netlists with junction areas and estimated wire loads in
+ngspice 45, with the divider's netlist extracted from its layout (extracted) or its schematic
+(schematic), or from the phase-domain model at that corner's block measurements, at tt (1.8 V, 27 C),
+ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Each was made by `signoff sim` of the named bench at one
+corner, on the commit named beside it. doc/datasheet.rst has the full table.
 
 | Row | Limit | tt | ss | ff | Source, bench, commit |
 |---|---|---|---|---|---|
@@ -34,17 +35,17 @@ bench at one corner, on the commit named beside it. doc/datasheet.rst has the fu
 | Band overlap (%) | at least 10 | 52.02 | 33.23 | 63.39 | schematic, ring, 789f05f |
 | Band codes' overlap inside the preset window (%) | at least 0.5 | 3.58 | 1.18 | 6.30 | schematic, ring, 789f05f |
 | Lock voltage inside the preset window (mV) | at least 60 | 165.6 | 173.2 | 124.6 | schematic, ring, 789f05f |
-| Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6023 to 1.4537 | 0.5992 to 1.3265 | 0.742 to 1.457 | schematic, div (ring-driven), tt and ss 30c60e1 with the loads of bd8aa59, ff 0de91c3 |
-| Quadrature error, 30 samples (deg) | at most 3 | 9.47 (missed) | 4.84 (missed) | 5.02 (missed) | schematic, quad (ring-driven), tt 0b294ca, ss and ff `make quad-corners` on d1d8ba4 |
-| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 47.84 to 52.11 | 47.02 to 51.11 (missed) | 48.22 to 53.11 (missed) | schematic, quad, as above |
+| Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6017 to 1.4531 | 0.5992 to 1.3240 | 0.7151 to 1.4565 | extracted, div (ring-driven), `make layout-compare` on 1bea21f |
+| Quadrature error, 30 samples (deg) | at most 3 | 6.25 (missed) | 5.89 (missed) | 6.39 (missed) | extracted, quad (ring-driven), tt 26beadd, ss and ff `make quad-corners` on 1bea21f |
+| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 48.04 to 52.48 | 47.38 to 51.85 (missed) | 48.84 to 53.41 (missed) | extracted, quad, as above |
 | MMD ratio errors | 0 | 0 | 0 | 0 | schematic, mmd, 72f0dcf |
-| Bandwidth (MHz) | 0.75 to 1.25 | 0.825 to 0.916 | 0.806 to 0.839 | 0.907 to 0.993 | model, 789f05f |
-| Phase margin (deg) | at least 55 | 61.4 | 61.1 | 60.4 | model, 789f05f |
-| Jitter, an estimate (ps rms) | at most 50 | 39.7 | 39.7 | 48.4 | model, 789f05f |
-| Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, 789f05f |
-| Lock in NG mode | locked | locked | locked | locked | loop (two-run split), tt and ff 217150d, ss ab6a4d5 |
-| Model against transistor cycles (%) | at most 20 | 4.4 | 6.4 | 1.9 | loop, tt and ff 217150d, ss ab6a4d5 |
-| Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.153 | 9.321 | 9.843 | loop, tt and ff 217150d, ss ab6a4d5 |
+| Bandwidth (MHz) | 0.75 to 1.25 | 0.841 to 0.912 | 0.822 to 0.853 | 0.906 to 0.992 | model on the extracted divider, 1bea21f |
+| Phase margin (deg) | at least 55 | 61.4 | 61.0 | 60.3 | model, 1bea21f |
+| Jitter, an estimate (ps rms) | at most 50 | 42.5 | 39.9 | 48.3 | model, 1bea21f |
+| Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, 1bea21f |
+| Lock in NG mode | locked | locked | locked | locked | loop (two-run split), tt extracted 1bea21f, ss ab6a4d5 and ff 217150d schematic |
+| Model against transistor cycles (%) | at most 20 | 4.3 | 6.4 | 1.9 | loop, as above |
+| Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.238 | 9.321 | 9.843 | loop, as above |
 | Lock in fallback | locked | locked | | | fallback (two-run split), 217150d |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, c4ef1cb |
 
@@ -54,11 +55,19 @@ three. IB_RING has its own weak-inversion core, so the window rows also hold at 
 of the specification's ranges, including ss devices with low R and C (+1.39%, 110.3 mV,
 `make crossings-ring` on 789f05f). The quadrature error misses with the ring's
 own drive of about 0.22 V pp a side, because offsets in the divider's clock devices turn into timing
-error. With wider divider loads the duty rows hold at tt, and miss at ss (47.02%) and ff (53.11%) in
-`make quad-corners` on d1d8ba4. The divider is not drawn yet and the OpenROAD flow on the
-logic is not built. signoff/pending lists these and every other open item with its best figure. The
+error. With wider divider loads the duty rows hold at tt, and miss at ss (47.38%) and ff (53.41%) in
+`make quad-corners` on the extracted divider. The OpenROAD flow on the logic is not built. signoff/pending lists these and every other open item with its best figure. The
 whole transistor loop (`make loop-full`) with the trim locked at tt in 2.03 us at 9.341 mW and at ff
 in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
+
+The divider with its NG cell is drawn by a Magic script from the kit's device generators
+(layout/cmldiv.tcl, `make layout`). It has no DRC error in the kit's KLayout deck or Magic's full
+rules, matches its schematic in LVS, covers 6,115 um2 and carries 420.7 fF of wiring capacitance
+(`signoff run signoff/cmldiv.toml --only drc,lvs,pex` on 3e7dc66). Every bench that holds the
+divider simulates its extracted netlist, and the extraction moves the ends of its range by at most
+3 MHz.
+
+![Layout of the divider](doc/plots/cmldiv_layout.png)
 
 ![Ring tuning curves](doc/plots/ring_tuning.png)
 
@@ -69,8 +78,9 @@ in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
 benches/plot_tuning.py drew the ring bench's tables at the three corners, each capacitor band as a
 line with the trim off and a dashed chord with it on. benches/plot_lock.py drew the loop bench's
 settling run at tt (VCTRL, and FB minus REF at the PFD inputs for each cycle and as a 32-cycle mean,
-217150d), and model/plot_phase_noise.py the model bench's jitter estimate at tt by source for N = 8
-and 12 (e677dba).
+217150d), model/plot_phase_noise.py the model bench's jitter estimate at tt by source for N = 8
+and 12 (e677dba), and layout/plot_layout.py the divider's layout from the GDS that `make layout`
+builds (`make layout-plot`).
 
 ## Commands
 
@@ -92,15 +102,20 @@ Longer runs are make targets whose results are recorded in doc/design_notes, fai
 | `make fallback-full CORNER=tt` | the same at code 0 |
 | `make crossings` | the block benches at the crossing corners of the specification, section 14 |
 | `make quad-corners` | the quad bench's 30 mismatch samples at ss and ff |
+| `make layout-compare` | the divider's figures on the schematic against the extracted layout at tt, ss and ff |
+| `make layout-plot` | the picture of the drawn divider, doc/plots/cmldiv_layout.png |
 | `make lock-plot`, `make phase-noise-plot` | the loop's settling run and the phase-noise plot at tt |
 | `make sizing` | the gm/ID tables in sizing/tables |
 
 ## Required tools
 
 ngspice 45 with the XSPICE code models (d_cosim with Icarus), Icarus Verilog, Yosys with read_slang,
+Magic (which draws the divider from the kit's device generators, `make layout`), Netgen and KLayout
+(for the sign-off's DRC and LVS, and KLayout's Python module in $PYTHON_EXE for the layout picture),
 the sky130A kit in $PDK_ROOT, Python 3 with venv (the Makefile installs NumPy, SciPy, Matplotlib,
 pytest and cocotb 2.1 in build/venv), and `signoff`, the sign-off command. `signoff run signoff/biequad.toml`
-judges every bench against the locked limits of the specification. Its last line decides: only
+judges every bench against the locked limits of the specification, and `signoff run signoff/cmldiv.toml`
+judges the drawn divider (DRC, LVS, extraction and its row on the divider alone). Its last line decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
 which lists every row, cell and fault not built or not met yet, with its reason.
 
@@ -109,11 +124,12 @@ which lists every row, cell and fault not built or not met yet, with its reason.
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and top.spice, the loop's wiring |
+| layout/ | the divider's layout script for Magic and the script that draws its picture |
 | benches/ | ngspice benches and the command benches run by signoff, their post scripts and benches/measure.py |
 | model/ | the phase-domain model, its block measurements and noise estimate |
 | rtl/ | the logic in SystemVerilog |
 | tb/ | the logic testbenches (cocotb around the model, reset test, modulator) and the d_cosim wrapper |
 | sizing/ | gm/ID tables and their generator |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | design notes, the design review table, the logic description |
 | tests/ | tests of the measurement code and the model, cases/ (inputs the project writes), faults/ (planted bugs) |
