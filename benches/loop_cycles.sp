@@ -88,6 +88,12 @@ cwckq ckq 0 100f
 .ic v(xtop.ckp)=1.1 v(xtop.ckn)=0.9
 
 .option method=trap klu
+
+* With the extracted divider at ff and -40 C the operating point under the
+* .ic clamps fails dynamic gmin stepping, source stepping and then the
+* default transient operating point, which ran past the bench's 25 minutes.
+* Stepped gmin and source ramps of 50 steps reach it in under a minute.
+.option itl1=1000 gminsteps=50 srcsteps=50
 .control
 set num_threads=1
 
