@@ -110,52 +110,52 @@ corner of its rows on the extracted divider.
      - Source and run
    * - Ring, lowest frequency, capacitor bands (GHz)
      - at most 0.8
-     - 0.600
-     - 0.509
-     - 0.721
-     - schematic, ring bench, 789f05f
+     - 0.599
+     - 0.508
+     - 0.719
+     - ring bench with the extracted divider as its load, CI run of d70e6f3
    * - Ring, highest frequency, capacitor bands (GHz)
      - at least 1.2
-     - 1.479
-     - 1.245
-     - 1.773
-     - schematic, ring bench, 789f05f
+     - 1.472
+     - 1.238
+     - 1.765
+     - ring bench, as above
    * - Ring, worst band overlap, capacitor bands (%)
      - at least 10
-     - 52.02
-     - 33.23
-     - 63.39
-     - schematic, ring bench, 789f05f
+     - 52.18
+     - 33.66
+     - 63.50
+     - ring bench, as above
    * - Ring, overlap of adjacent band codes' inner window ranges (%)
      - at least 0.5
-     - 3.58
-     - 1.18
+     - 3.57
+     - 1.17
      - 6.30
-     - schematic, ring bench, 789f05f
+     - ring bench, as above
    * - Ring, lock voltage inside the preset window (mV)
      - at least 60
-     - 165.6
-     - 173.2
-     - 124.6
-     - schematic, ring bench, 789f05f
+     - 165.9
+     - 163.8
+     - 132.8
+     - ring bench, as above
    * - Ring, gain spread over VREF_MID plus or minus 0.25 V (%)
      - design target 5
-     - 4.49
-     - 3.69
-     - 6.08
-     - schematic, ring bench, 789f05f
+     - 4.35
+     - 4.65
+     - 6.03
+     - ring bench, as above
    * - Ring swing at CKP and CKN with the divider attached (mV pp, one side)
      - printed only
-     - 196.1
-     - 207.4
-     - 180.1
-     - schematic, ring bench, 789f05f
+     - 196.5
+     - 208.0
+     - 180.2
+     - ring bench, as above
    * - Ring sensitivity to IB_RING (MHz per uA) and bias filter corner (kHz)
      - printed only
-     - 46.2, 12.1
-     - 37.9, 10.5
-     - 53.0, 14.0
-     - schematic, ring bench, 789f05f
+     - 46.1, 12.1
+     - 37.6, 10.5
+     - 52.8, 14.0
+     - ring bench, as above
    * - Divider range in NG mode at the searched code 4 (GHz)
      - 0.8 to 1.25
      - 0.6017 to 1.4531
@@ -264,26 +264,26 @@ corner of its rows on the extracted divider.
      - 1
      - 1
      - 1
-     - loop bench, tt extracted on 1bea21f (settled in 1.42 us); ss (ab6a4d5) and ff (217150d) on
-       the schematic
+     - loop bench, extracted divider, tree of d70e6f3 with the operating-point options of the next
+       commit (settled in 1.42, 1.87 and 1.04 us)
    * - Model against the transistor cycles after a 5 ns REF step (%)
      - at most 20
-     - 4.3
-     - 6.4
-     - 1.9
+     - 4.5
+     - 6.0
+     - 2.4
      - loop bench, as above
    * - Supply power, N = 12, NG mode, spread on (mW)
      - at most 25
      - 9.238
-     - 9.321
-     - 9.843
+     - 9.416
+     - 9.952
      - loop bench's transistor cycles, as above
    * - Fallback loop locked, N = 12, code 0
      - 1
      - 1
      -
      -
-     - schematic and behavioural, fallback bench, 217150d
+     - fallback bench, extracted divider, as above
    * - Logic bench failures and unknown outputs after reset (21 cases)
      - 0, 0
      - 0, 0
@@ -293,10 +293,10 @@ corner of its rows on the extracted divider.
 
 The first three ring rows judge the eight capacitor bands with the trim off. The window rows judge all
 sixteen band codes between VREF_LO + 60 mV and VREF_HI - 60 mV, and with the trim every code starts
-and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.18% between a band and
+and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.17% between a band and
 its trim code. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
 the model rows are met at tt, ss and ff, and the loop locks at all three. The gain spread at ff
-(6.08%) is over its design target of 5%.
+(6.03%) is over its design target of 5%.
 
 The divider's search points are taken with code 4 at each capacitor band's bottom (VREF_LO, trim off)
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
@@ -651,8 +651,6 @@ signoff/pending lists every open item with its reason and best figure. These are
   (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt, 0.02 points inside the
   upper limit, and miss at ss (47.38%) and ff (53.41%) in ``make quad-corners`` on 1bea21f.
 * The OpenROAD flow on the logic is not built, so the route, setup and hold rows have no figures.
-* The loop rows at ss and ff, the fallback's lock at tt and the ring rows at ss and ff were last run
-  by hand with the schematic divider. The CI sign-off run judges them on the extracted divider.
 * ``make fallback-full`` has been run at tt only.
 * The window rows are judged without mismatch. Over 30 seeds at tt IB_RING spreads 5.96% (one sigma),
   and at ff band code 0 starts at 0.781 GHz, 1.9% under the 0.796 GHz that N = 8 needs at the

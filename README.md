@@ -31,10 +31,10 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 
 | Row | Limit | tt | ss | ff | Source, bench, commit |
 |---|---|---|---|---|---|
-| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.600 to 1.479 | 0.509 to 1.245 | 0.721 to 1.773 | schematic, ring, 789f05f |
-| Band overlap (%) | at least 10 | 52.02 | 33.23 | 63.39 | schematic, ring, 789f05f |
-| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.58 | 1.18 | 6.30 | schematic, ring, 789f05f |
-| Lock voltage inside the preset window (mV) | at least 60 | 165.6 | 173.2 | 124.6 | schematic, ring, 789f05f |
+| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.599 to 1.472 | 0.508 to 1.238 | 0.719 to 1.765 | ring with the extracted divider as load, CI run of d70e6f3 |
+| Band overlap (%) | at least 10 | 52.18 | 33.66 | 63.50 | ring, as above |
+| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.57 | 1.17 | 6.30 | ring, as above |
+| Lock voltage inside the preset window (mV) | at least 60 | 165.9 | 163.8 | 132.8 | ring, as above |
 | Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6017 to 1.4531 | 0.5992 to 1.3240 | 0.7151 to 1.4565 | extracted, div (ring-driven), `make layout-compare` on 1bea21f |
 | Quadrature error, 30 samples (deg) | at most 3 | 6.25 (missed) | 5.89 (missed) | 6.39 (missed) | extracted, quad (ring-driven), tt 26beadd, ss and ff `make quad-corners` on 1bea21f |
 | Buffered duty, 30 samples (%) | 47.5 to 52.5 | 48.04 to 52.48 | 47.38 to 51.85 (missed) | 48.84 to 53.41 (missed) | extracted, quad, as above |
@@ -43,10 +43,10 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 | Phase margin (deg) | at least 55 | 61.4 | 61.0 | 60.3 | model, 1bea21f |
 | Jitter, an estimate (ps rms) | at most 50 | 42.5 | 39.9 | 48.3 | model, 1bea21f |
 | Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, 1bea21f |
-| Lock in NG mode | locked | locked | locked | locked | loop (two-run split), tt extracted 1bea21f, ss ab6a4d5 and ff 217150d schematic |
-| Model against transistor cycles (%) | at most 20 | 4.3 | 6.4 | 1.9 | loop, as above |
-| Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.238 | 9.321 | 9.843 | loop, as above |
-| Lock in fallback | locked | locked | | | fallback (two-run split), 217150d |
+| Lock in NG mode | locked | locked | locked | locked | loop (two-run split), extracted, tree of d70e6f3 with the next commit's operating-point options |
+| Model against transistor cycles (%) | at most 20 | 4.5 | 6.0 | 2.4 | loop, as above |
+| Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.238 | 9.416 | 9.952 | loop, as above |
+| Lock in fallback | locked | locked | | | fallback (two-run split), extracted, as above |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, c4ef1cb |
 
 With the coarse trim the sixteen band codes overlap inside the preset window at tt, ss and ff, so the
