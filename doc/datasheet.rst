@@ -553,7 +553,8 @@ The APB registers are these. Reset values, access rules and the meaning of every
      - 3:0 BAND, 6:4 NG, 11:8 ICP, 16 USE
    * - 0x10
      - STATUS
-     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 FALLBACK, 4 REF_LOST, 5 RUNNING, 11:8 BAND, 14:12 NG, 19:16 ICP
+     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 FALLBACK, 4 REF_LOST, 5 RUNNING, 6 WINDOW, 11:8 BAND, 14:12 NG,
+       19:16 ICP
 
 OVERRIDE.BAND and STATUS.BAND hold the 4-bit band code, so their lowest bit is the ring's TRIM.
 

@@ -45,11 +45,20 @@ takes the register fields as ports so that the replay benches can drive them wit
      - FB falling
      - ``triangle_profile`` and ``mash11``
 
-Two things cross between the domains. The FB count leaves ``fb_monitor`` as a 13-bit Gray word and is
+Every FB-domain flop is clocked on the falling edge of the FB pin itself, with no gate in the clock
+path, and each domain releases its reset through one synchroniser of its own (``reset_sync``, the
+FB one on the falling edge).
+
+These words cross between the domains. The FB count leaves ``fb_monitor`` as a 13-bit Gray word and is
 sampled on REF through a two-flop synchroniser, so the REF side sees a count that is at most one
 edge old and never torn. REF's own 2-bit Gray phase crosses the other way for the watchdog. The run
-state and SSC_EN reach the modulator through two-flop synchronisers, and N, DEPTH and PHASE are
-quasi-static words taken under them. VLO and VHI are asynchronous and pass through two flops on REF.
+state and SSC_EN reach the modulator through two-flop synchronisers, and DEPTH and PHASE are
+quasi-static words taken under them. N crosses with a toggle handshake. The REF side copies N into
+a word of its own and flips a request bit, and it holds that word still until the acknowledge has
+come back through two flops on REF. The FB side takes the word once the request has passed two flops
+on FB, and flips the acknowledge. The word the MMD follows is therefore never sampled while it moves,
+in any state, and a write from 11 to 12 can never show a mix of the two (design review, R34). VLO and
+VHI are asynchronous and pass through two flops on REF.
 
 Start-up and band search
 ------------------------
@@ -127,7 +136,8 @@ when two are equally long. It presets again and repeats the lock test at that co
 tries the other codes of the run, nearest the middle first and the upper neighbour before the lower
 (for the run 2 to 6: 4, 5, 3, 6, 2). When no code passes, or every code of the run fails its repeat,
 the search selects code 0, runs the band search once more at code 0 and one lock test. A failure
-there sets CAL_FAIL. CAL_FAIL holds PRE closed, RST asserted and OE low until RECAL, a new EN or reset.
+there sets CAL_FAIL. CAL_FAIL holds PRE closed, RST asserted and OE low until RECAL, a new N, a new EN
+or reset.
 
 With every code passing, a cold start at N = 10 takes about 1.35 ms: eleven band codes of the walk,
 seven trials and the repeat (cold_start_tt below).
@@ -153,12 +163,22 @@ cycles after REF comes back. LOCK and REF_LOST are also brought out as pins, sin
 read without REF.
 
 A loss of lock in the run state sets STATUS.LOL and restarts the calibration. VLO or VHI held for 1 ms
-restarts it as well, before the loop slips. The third such restart without 1 ms of lock in between
-sets CAL_FAIL. A new N, RECAL and EN restart the calibration without counting.
+restarts it as well, before the loop slips, and sets STATUS.WINDOW. Both kinds of restart count, and
+the count is cleared only after 1 ms of lock with neither comparator asserted, so the third restart
+without such a millisecond in between sets CAL_FAIL. A VHI that stays high in lock (a comparator
+stuck at its output, say) thus ends in CAL_FAIL after two recalibrations, about 5.7 ms at N = 10,
+rather than restarting for ever (design review, R33). A new N, RECAL and EN restart the calibration
+without counting.
 
-Two test modes skip parts of this. With CTRL.RUN and EN the logic goes straight to its run state with
-the OVERRIDE codes and the triangle at SSC.PHASE, without calibration or restarts. With
-OVERRIDE.USE and EN, calibration skips the searches and runs one lock test at the OVERRIDE codes.
+A REF that stops during a calibration (band search, ICP rule, code search or the lock trials) aborts
+it. Once the watchdog has set REF_LOST, the sequencer holds its start state until REF has run again
+and REF_LOST has cleared, and then starts the calibration afresh. Without this a band count that
+spans the gap would hold the FB edges counted while REF stood still (design review, R35).
+
+Two test modes skip parts of this. With CTRL.RUN and EN the logic goes to its run state with the
+OVERRIDE codes and the triangle at SSC.PHASE, without calibration or restarts, as soon as N has
+reached the FB domain. With OVERRIDE.USE and EN, calibration skips the searches and runs one lock
+test at the OVERRIDE codes.
 Outside the run state and calibration (EN low) the logic holds VCTRL at VREF_MID with the codes at
 band code 0, NG 4 and ICP 8, or at the OVERRIDE codes when USE is set.
 
@@ -244,15 +264,21 @@ does any access to an unmapped address. A refused write does not restart the cal
      - codes of CTRL.RUN, and forced codes with USE
    * - 0x10
      - STATUS
-     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 FALLBACK, 4 REF_LOST, 5 RUNNING, 11:8 BAND, 14:12 NG, 19:16 ICP
+     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 FALLBACK, 4 REF_LOST, 5 RUNNING, 6 WINDOW, 11:8 BAND, 14:12 NG,
+       19:16 ICP
      - 0 (codes 0, 4, 8)
      - state after calibration, read only except LOL and REF_LOST, which hold until written with a one
 
 OVERRIDE.BAND and STATUS.BAND hold the 4-bit band code, so their lowest bit is the ring's TRIM.
 Unlisted bits read 0 and are ignored on writes.
 
+STATUS.WINDOW is set when the VCTRL window alarm caused the last counted restart of the run state and
+cleared when a loss of lock caused it, or when EN is cleared.
+
 Write DEPTH only while the spread is off, and leave the run state before changing PHASE. N may be
-written at any time, and a new value restarts the calibration.
+written at any time. A new value restarts the calibration in every state, CAL_FAIL included. In
+CTRL.RUN mode there is no calibration, and the MMD takes the new N on its own, within about five FB
+cycles, with the triangle running on.
 
 Verification
 ------------
@@ -281,7 +307,8 @@ failure.
 
 Dead divider codes in these fits free-run at 1.05 GHz, close to the N = 10 target, which is the
 hardest case for the count tests. The plant steps at most 20 ns between events. The cases and their
-results (``make logic-bench`` on the tree of commit 4c2e0ff, 191 s of CPU for the cases):
+results (``make logic-bench`` on the tree of the commit that brings the last five cases, 271 s for
+the 26 cases as cocotb counts them, on one core):
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +408,31 @@ results (``make logic-bench`` on the tree of commit 4c2e0ff, 191 s of CPU for th
    * - ratio_change
      - tt, N = 10
      - a refused N leaves the run state, a new N restarts the calibration at once
+     - pass
+   * - window_alarm_restarts
+     - tt, N = 10
+     - VHI stuck high from lock: two recalibrations, CAL_FAIL within 10 ms with STATUS.WINDOW set,
+       no LOL, PRE closed and OE low (design review, R33)
+     - pass
+   * - ratio_write_in_search
+     - tt
+     - N written 11 to 12 and back eight times during the band search, at FB phases spread over
+       more than half a period: every RATIO within 6 to 14, then lock at N = 11 with the codes the
+       rules give (design review, R34)
+     - pass
+   * - ref_lost_in_search
+     - tt, N = 10
+     - REF stopped for 2 us during band code 3's count: REF_LOST set, the band search starts again
+       from band code 0, lock at the codes the rules give (design review, R35)
+     - pass
+   * - ratio_in_run_mode
+     - tt, CTRL.RUN
+     - N written 10 to 12 while locked: RATIO exactly 12 on every cycle, still running (R35)
+     - pass
+   * - ratio_in_cal_fail
+     - code 4 dead
+     - a failed forced trial ends in CAL_FAIL, then N = 12 restarts the calibration, RATIO 12, lock
+       at the codes the rules give (R35)
      - pass
 
 Every case that closes the loop also checks that RST was asserted at every FB edge with PRE closed

@@ -32,6 +32,7 @@ module apb_registers (
     input  logic        fallback,
     input  logic        ref_lost,
     input  logic        running,
+    input  logic        window_restart,
     input  logic [3:0]  band,
     input  logic [2:0]  ng,
     input  logic [3:0]  icp
@@ -134,7 +135,7 @@ module apb_registers (
                 SSC_ADDRESS:      prdata = {5'd0, ssc_phase, 8'd0, ssc_depth};
                 OVERRIDE_ADDRESS: prdata = {15'd0, override_use, 4'd0, override_icp,
                                             1'b0, override_ng, override_band};
-                STATUS_ADDRESS:   prdata = {12'd0, icp, 1'b0, ng, band, 2'd0, running,
+                STATUS_ADDRESS:   prdata = {12'd0, icp, 1'b0, ng, band, 1'b0, window_restart, running,
                                             ref_lost_flag, fallback, cal_fail, lol_flag, lock};
                 default:          prdata = 32'd0;
             endcase

@@ -1,4 +1,5 @@
-// Logic top for synthesis and the flow: the APB3 register block, clocked by REF, and the core
+// Logic top for synthesis and the flow: the APB3 register block, clocked by REF and reset through the
+// core's REF reset synchroniser, and the core
 module biequad_logic (
     input  logic        REF,
     input  logic        FB,
@@ -28,7 +29,7 @@ module biequad_logic (
     output logic        REF_LOST
 );
 
-    logic        local_reset_n;
+    logic        ref_reset_n;
     logic        ctrl_en;
     logic        ctrl_ssc_en;
     logic        ctrl_recal;
@@ -45,79 +46,77 @@ module biequad_logic (
     logic        status_fallback;
     logic        status_ref_lost;
     logic        status_running;
-
-    reset_sync reset_synchronizer (
-        .clock          (REF),
-        .reset_n        (RESET_N),
-        .synced_reset_n (local_reset_n)
-    );
+    logic        status_window_restart;
 
     apb_registers registers (
-        .clock         (REF),
-        .reset_n       (local_reset_n),
-        .psel          (PSEL),
-        .penable       (PENABLE),
-        .pwrite        (PWRITE),
-        .paddr         (PADDR),
-        .pwdata        (PWDATA),
-        .prdata        (PRDATA),
-        .pready        (PREADY),
-        .pslverr       (PSLVERR),
-        .ctrl_en       (ctrl_en),
-        .ctrl_ssc_en   (ctrl_ssc_en),
-        .ctrl_recal    (ctrl_recal),
-        .ctrl_run      (ctrl_run),
-        .ratio_n       (ratio_n),
-        .ssc_depth     (ssc_depth),
-        .ssc_phase     (ssc_phase),
-        .override_band (override_band),
-        .override_ng   (override_ng),
-        .override_icp  (override_icp),
-        .override_use  (override_use),
-        .lock          (LOCK),
-        .lock_lost     (status_lock_lost),
-        .cal_fail      (status_cal_fail),
-        .fallback      (status_fallback),
-        .ref_lost      (status_ref_lost),
-        .running       (status_running),
-        .band          (BAND),
-        .ng            (NG),
-        .icp           (ICP)
+        .clock          (REF),
+        .reset_n        (ref_reset_n),
+        .psel           (PSEL),
+        .penable        (PENABLE),
+        .pwrite         (PWRITE),
+        .paddr          (PADDR),
+        .pwdata         (PWDATA),
+        .prdata         (PRDATA),
+        .pready         (PREADY),
+        .pslverr        (PSLVERR),
+        .ctrl_en        (ctrl_en),
+        .ctrl_ssc_en    (ctrl_ssc_en),
+        .ctrl_recal     (ctrl_recal),
+        .ctrl_run       (ctrl_run),
+        .ratio_n        (ratio_n),
+        .ssc_depth      (ssc_depth),
+        .ssc_phase      (ssc_phase),
+        .override_band  (override_band),
+        .override_ng    (override_ng),
+        .override_icp   (override_icp),
+        .override_use   (override_use),
+        .lock           (LOCK),
+        .lock_lost      (status_lock_lost),
+        .cal_fail       (status_cal_fail),
+        .fallback       (status_fallback),
+        .ref_lost       (status_ref_lost),
+        .running        (status_running),
+        .window_restart (status_window_restart),
+        .band           (BAND),
+        .ng             (NG),
+        .icp            (ICP)
     );
 
     biequad_core core (
-        .REF              (REF),
-        .FB               (FB),
-        .RESET_N          (RESET_N),
-        .VLO              (VLO),
-        .VHI              (VHI),
-        .ctrl_en          (ctrl_en),
-        .ctrl_ssc_en      (ctrl_ssc_en),
-        .ctrl_recal       (ctrl_recal),
-        .ctrl_run         (ctrl_run),
-        .ratio_n          (ratio_n),
-        .ssc_depth        (ssc_depth),
-        .ssc_phase        (ssc_phase),
-        .override_band    (override_band),
-        .override_ng      (override_ng),
-        .override_icp     (override_icp),
-        .override_use     (override_use),
-        .RATIO            (RATIO),
-        .BAND             (BAND),
-        .NG               (NG),
-        .ICP              (ICP),
-        .OE               (OE),
-        .RST              (RST),
-        .PRE              (PRE),
-        .PREB             (PREB),
-        .SEL              (SEL),
-        .LOCK             (LOCK),
-        .REF_LOST         (REF_LOST),
-        .status_lock_lost (status_lock_lost),
-        .status_cal_fail  (status_cal_fail),
-        .status_fallback  (status_fallback),
-        .status_ref_lost  (status_ref_lost),
-        .status_running   (status_running)
+        .REF                   (REF),
+        .FB                    (FB),
+        .RESET_N               (RESET_N),
+        .VLO                   (VLO),
+        .VHI                   (VHI),
+        .ctrl_en               (ctrl_en),
+        .ctrl_ssc_en           (ctrl_ssc_en),
+        .ctrl_recal            (ctrl_recal),
+        .ctrl_run              (ctrl_run),
+        .ratio_n               (ratio_n),
+        .ssc_depth             (ssc_depth),
+        .ssc_phase             (ssc_phase),
+        .override_band         (override_band),
+        .override_ng           (override_ng),
+        .override_icp          (override_icp),
+        .override_use          (override_use),
+        .RATIO                 (RATIO),
+        .BAND                  (BAND),
+        .NG                    (NG),
+        .ICP                   (ICP),
+        .OE                    (OE),
+        .RST                   (RST),
+        .PRE                   (PRE),
+        .PREB                  (PREB),
+        .SEL                   (SEL),
+        .LOCK                  (LOCK),
+        .REF_LOST              (REF_LOST),
+        .status_lock_lost      (status_lock_lost),
+        .status_cal_fail       (status_cal_fail),
+        .status_fallback       (status_fallback),
+        .status_ref_lost       (status_ref_lost),
+        .status_running        (status_running),
+        .status_window_restart (status_window_restart),
+        .ref_reset_n           (ref_reset_n)
     );
 
 endmodule

@@ -1,6 +1,7 @@
 // FB-domain counter and REF watchdog. The FB cycle count leaves in Gray code, so the REF domain can
 // sample it through a plain two-flop synchroniser, and REF's own 2-bit Gray phase comes the other way.
 // REF_LOST asserts after 8 FB cycles in which that phase never moved, and clears once it moves again.
+// Every flop takes FB's falling edge, and reset_n comes already synchronised to it.
 module fb_monitor (
     input  logic        clock,
     input  logic        reset_n,
@@ -11,21 +12,14 @@ module fb_monitor (
 
     localparam logic [3:0] LOST_CYCLES = 4'd8;
 
-    logic        local_reset_n;
     logic [12:0] fb_count;
     logic [1:0]  phase_synced;
     logic [1:0]  phase_seen;
     logic [3:0]  quiet_cycles;
 
-    reset_sync reset_synchronizer (
-        .clock          (clock),
-        .reset_n        (reset_n),
-        .synced_reset_n (local_reset_n)
-    );
-
     // FB cycle count
-    always_ff @(posedge clock or negedge local_reset_n) begin
-        if (!local_reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
+        if (!reset_n) begin
             fb_count <= 13'd0;
             fb_gray  <= 13'd0;
         end else begin
@@ -35,15 +29,15 @@ module fb_monitor (
     end
 
     // REF watchdog
-    synchronizer #(.WIDTH(2)) phase_synchronizer (
+    synchronizer #(.WIDTH(2), .FALLING(1'b1)) phase_synchronizer (
         .clock   (clock),
-        .reset_n (local_reset_n),
+        .reset_n (reset_n),
         .level   (ref_phase),
         .synced  (phase_synced)
     );
 
-    always_ff @(posedge clock or negedge local_reset_n) begin
-        if (!local_reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
+        if (!reset_n) begin
             phase_seen   <= 2'b00;
             quiet_cycles <= 4'd0;
             ref_lost     <= 1'b0;

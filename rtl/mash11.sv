@@ -43,7 +43,7 @@ module mash11 (
                      - $signed({2'b00, carry_second_seen});
     assign ratio_sum = {1'b0, integer_seen} + {{2{dither[2]}}, dither};
 
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n) begin
             residue_first     <= 26'd0;
             residue_second    <= 26'd0;

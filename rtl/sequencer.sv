@@ -3,7 +3,8 @@
 // tries NG codes 1 to 7 in lock trials from a VCTRL preset. It keeps the middle of the longest run of
 // passing codes, confirms it with one more trial, and falls back to code 0 with its own band search
 // when nothing passes. In the run state a loss of lock, or VLO or VHI held for 1 ms, restarts the
-// calibration, and the third such restart without 1 ms of lock in between ends in CAL_FAIL.
+// calibration, and the third such restart without 1 ms of lock free of the alarm ends in CAL_FAIL. A
+// lost REF aborts a calibration in progress, which starts again once REF is back.
 module sequencer (
     input  logic        clock,
     input  logic        reset_n,
@@ -11,6 +12,8 @@ module sequencer (
     input  logic        ctrl_run,
     input  logic        recal,
     input  logic [3:0]  ratio_n,
+    input  logic        ratio_settled,
+    input  logic        ref_missing,
     input  logic [3:0]  override_band,
     input  logic [2:0]  override_ng,
     input  logic [3:0]  override_icp,
@@ -29,7 +32,8 @@ module sequencer (
     output logic        clear_lock,
     output logic        cal_fail,
     output logic        fallback,
-    output logic        lock_lost
+    output logic        lock_lost,
+    output logic        window_restart
 );
 
     localparam logic [15:0] PRESET_CYCLES = 16'd200;
@@ -89,6 +93,8 @@ module sequencer (
     logic        icp_start_d;
     logic        icp_start;
     logic        lock_lost_d;
+    logic        window_restart_d;
+    logic        calibrating;
 
     logic        search_busy;
     logic        search_done;
@@ -189,6 +195,8 @@ module sequencer (
         end
     end
 
+    assign calibrating = state_q != IDLE && state_q != FORCED && state_q != RUN && state_q != FAIL;
+
     // Next state
     always_comb begin
         state_d        = state_q;
@@ -210,19 +218,27 @@ module sequencer (
         search_start_d = 1'b0;
         icp_start_d    = 1'b0;
         lock_lost_d    = 1'b0;
+        window_restart_d = window_restart;
 
         if (!ctrl_en) begin
-            state_d    = IDLE;
-            cal_fail_d = 1'b0;
-            fallback_d = 1'b0;
+            state_d          = IDLE;
+            cal_fail_d       = 1'b0;
+            fallback_d       = 1'b0;
+            window_restart_d = 1'b0;
         end else if (ctrl_run) begin
-            state_d    = FORCED;
+            // The run state waits for N to reach the FB domain, so the profile starts on the new N
+            if (state_q == FORCED || ratio_settled)
+                state_d = FORCED;
+            else
+                state_d = IDLE;
             cal_fail_d = 1'b0;
             fallback_d = 1'b0;
-        end else if (state_q == IDLE || state_q == FORCED || recal
-                     || (ratio_n != ratio_seen && state_q != FAIL)) begin
+        end else if (state_q == IDLE || state_q == FORCED || recal || ratio_n != ratio_seen) begin
             state_d    = START;
             restarts_d = 2'd0;
+        end else if (ref_missing && calibrating) begin
+            // A count that spans a REF gap holds FB edges from while REF stood still
+            state_d = START;
         end else begin
             case (state_q)
                 START: begin
@@ -353,7 +369,10 @@ module sequencer (
                 end
 
                 RUN: begin
-                    if (lock && locked_time_q != MILLISECOND_CYCLES) begin
+                    // Only lock free of the window alarm clears the restart count
+                    if (!lock || window_alarm) begin
+                        locked_time_d = 16'd0;
+                    end else if (locked_time_q != MILLISECOND_CYCLES) begin
                         locked_time_d = locked_time_q + 16'd1;
                         if (locked_time_q == MILLISECOND_CYCLES - 16'd1)
                             restarts_d = 2'd0;
@@ -361,7 +380,8 @@ module sequencer (
                     alarm_time_d = window_alarm ? alarm_time_q + 16'd1 : 16'd0;
 
                     if (!lock || alarm_time_q == MILLISECOND_CYCLES - 16'd1) begin
-                        lock_lost_d = !lock;
+                        lock_lost_d      = !lock;
+                        window_restart_d = lock;
                         if (restarts_d == 2'd2) begin
                             state_d    = FAIL;
                             cal_fail_d = 1'b1;
@@ -403,6 +423,7 @@ module sequencer (
             search_start   <= 1'b0;
             icp_start      <= 1'b0;
             lock_lost      <= 1'b0;
+            window_restart <= 1'b0;
         end else begin
             state_q        <= state_d;
             stage_q        <= stage_d;
@@ -424,6 +445,7 @@ module sequencer (
             search_start   <= search_start_d;
             icp_start      <= icp_start_d;
             lock_lost      <= lock_lost_d;
+            window_restart <= window_restart_d;
         end
     end
 

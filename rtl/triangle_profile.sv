@@ -1,15 +1,16 @@
-// Down-spread triangle on FB, giving the ratio N·(1 - depth·t) split by floor into an integer part and
-// a fraction. DEPTH has an LSB of 2^-15 of the ratio (161 is 0.491%), and the fraction counts in units
-// of 1/(3·2^24), in which one step of t (1/768) is exactly 2·N·DEPTH, so nothing is rounded. The phase
-// counter runs 1536 cycles from the top (phase 0) through the bottom (phase 768) and back, and holds at
-// the top while the spread is off. Around both corners the profile adds the phase lead that cancels
-// the loop's ramp tracking error.
+// Down-spread triangle on FB's falling edge, giving the ratio N·(1 - depth·t) split by floor into an
+// integer part and a fraction. DEPTH has an LSB of 2^-15 of the ratio (161 is 0.491%), and the fraction
+// counts in units of 1/(3·2^24), in which one step of t (1/768) is exactly 2·N·DEPTH, so nothing is
+// rounded. The phase counter runs 1536 cycles from the top (phase 0) through the bottom (phase 768) and
+// back, and holds at the top while the spread is off. Around both corners the profile adds the phase
+// lead that cancels the loop's ramp tracking error.
 module triangle_profile (
     input  logic        clock,
     input  logic        reset_n,
     input  logic        active,
     input  logic        spread_enable,
-    input  logic [3:0]  ratio_n,
+    input  logic        ratio_load,
+    input  logic [3:0]  ratio_word,
     input  logic [7:0]  depth,
     input  logic [10:0] start_phase,
     output logic [3:0]  integer_part,
@@ -46,7 +47,7 @@ module triangle_profile (
     assign held = (phase == 11'd0) && !(active && active_seen && spread_enable);
 
     // Phase counter and words
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n) begin
             phase       <= 11'd0;
             active_seen <= 1'b0;
@@ -55,9 +56,12 @@ module triangle_profile (
         end else begin
             active_seen <= active;
 
+            // N as the handshake delivers it, in any state
+            if (ratio_load)
+                n_word <= ratio_word;
+
             if (!active) begin
-                phase  <= 11'd0;
-                n_word <= ratio_n;
+                phase <= 11'd0;
             end else if (!active_seen) begin
                 if (spread_enable)
                     phase <= (start_phase >= PERIOD) ? start_phase - PERIOD : start_phase;
@@ -71,7 +75,7 @@ module triangle_profile (
     end
 
     // Fraction units in half a step of t
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n)
             slope <= 12'd0;
         else
@@ -81,7 +85,7 @@ module triangle_profile (
     assign distance = (phase < HALF) ? phase : PERIOD - phase;
 
     // Triangle plus corner lead, in half steps
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n) begin
             coefficient       <= 11'd0;
             quiet_coefficient <= 1'b1;
@@ -96,7 +100,7 @@ module triangle_profile (
         end
     end
 
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n) begin
             offset       <= 23'd0;
             quiet_offset <= 1'b1;
@@ -107,7 +111,7 @@ module triangle_profile (
     end
 
     // Floor split
-    always_ff @(posedge clock or negedge reset_n) begin
+    always_ff @(negedge clock or negedge reset_n) begin
         if (!reset_n) begin
             integer_part <= 4'd10;
             fraction     <= 26'd0;

@@ -8,6 +8,8 @@ module ratio_sequence;
     logic        enable;
     logic        spread_enable;
     logic [3:0]  ratio_n;
+    logic        ratio_request;
+    logic        ratio_acknowledge;
     logic [7:0]  depth;
     logic [10:0] start_phase;
     logic [3:0]  ratio;
@@ -20,14 +22,16 @@ module ratio_sequence;
     string path;
 
     modulator dut (
-        .clock         (clock),
-        .reset_n       (reset_n),
-        .enable        (enable),
-        .spread_enable (spread_enable),
-        .ratio_n       (ratio_n),
-        .depth         (depth),
-        .start_phase   (start_phase),
-        .ratio         (ratio)
+        .clock             (clock),
+        .reset_n           (reset_n),
+        .enable            (enable),
+        .spread_enable     (spread_enable),
+        .ratio_word        (ratio_n),
+        .ratio_request     (ratio_request),
+        .depth             (depth),
+        .start_phase       (start_phase),
+        .ratio_acknowledge (ratio_acknowledge),
+        .ratio             (ratio)
     );
 
     initial begin
@@ -48,11 +52,17 @@ module ratio_sequence;
         reset_n       = 1'b0;
         enable        = 1'b0;
         spread_enable = 1'b0;
+        ratio_request = 1'b0;
         ratio_n       = 4'(n_value);
         depth         = 8'(depth_value);
         start_phase   = 11'd0;
         repeat (4) @(posedge clock);
         reset_n = 1'b1;
+
+        // N through the modulator's handshake, as the REF side hands it over
+        ratio_request = 1'b1;
+        while (ratio_acknowledge !== 1'b1)
+            @(posedge clock);
         repeat (4) @(posedge clock);
         enable        = 1'b1;
         spread_enable = 1'b1;
@@ -74,7 +84,7 @@ module ratio_sequence;
 
         // Sample mid-cycle, away from the clock edge
         repeat (cycles) begin
-            @(negedge clock);
+            @(posedge clock);
             if ((^dut.profile.phase) === 1'bx || (^dut.profile.integer_part) === 1'bx
                 || (^dut.profile.fraction) === 1'bx || (^ratio) === 1'bx)
                 $fatal(1, "unknown value in the sequence");

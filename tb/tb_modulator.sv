@@ -48,6 +48,8 @@ module tb_modulator;
     logic        status_fallback;
     logic        status_ref_lost;
     logic        status_running;
+    logic        status_window_restart;
+    logic        ref_reset_n;
 
     int failures = 0;
     int unknown_outputs = 0;

@@ -12,7 +12,7 @@ module biequad_cosim #(
     parameter int NG        = 4,
     parameter int ICP       = 8,
     parameter int USE       = 1,
-    parameter int PRIME     = 16
+    parameter int PRIME     = 21
 ) (
     input  logic        REF,
     input  logic        FB,
@@ -36,7 +36,7 @@ module biequad_cosim #(
     logic [1:0] sel;
 
     // Reset and start-up burst
-    // We release reset and clock both domains PRIME times (35 ps at the default), so the logic is
+    // We release reset and clock both domains PRIME times (45 ps at the default), so the logic is
     // already in its run state, with RATIO following the profile, when the first real REF and FB edges
     // arrive. Reset is driven here and not in its declaration, which would give the flops no edge.
     initial begin
@@ -55,38 +55,40 @@ module biequad_cosim #(
     assign fb_clock  = primed ? FB : prime_clock;
 
     biequad_core logic_top (
-        .REF              (ref_clock),
-        .FB               (fb_clock),
-        .RESET_N          (reset_n),
-        .VLO              (1'b0),
-        .VHI              (1'b0),
-        .ctrl_en          (1'(EN)),
-        .ctrl_ssc_en      (1'(SSC_EN)),
-        .ctrl_recal       (1'b0),
-        .ctrl_run         (1'(RUN)),
-        .ratio_n          (4'(N)),
-        .ssc_depth        (8'(DEPTH)),
-        .ssc_phase        (11'(PHASE)),
-        .override_band    (4'(BAND)),
-        .override_ng      (3'(NG)),
-        .override_icp     (4'(ICP)),
-        .override_use     (1'(USE)),
-        .RATIO            (ratio),
-        .BAND             (band),
-        .NG               (ng),
-        .ICP              (icp),
-        .OE               (oe),
-        .RST              (rst),
-        .PRE              (pre),
-        .PREB             (preb),
-        .SEL              (sel),
-        .LOCK             (),
-        .REF_LOST         (),
-        .status_lock_lost (),
-        .status_cal_fail  (),
-        .status_fallback  (),
-        .status_ref_lost  (),
-        .status_running   ()
+        .REF                   (ref_clock),
+        .FB                    (fb_clock),
+        .RESET_N               (reset_n),
+        .VLO                   (1'b0),
+        .VHI                   (1'b0),
+        .ctrl_en               (1'(EN)),
+        .ctrl_ssc_en           (1'(SSC_EN)),
+        .ctrl_recal            (1'b0),
+        .ctrl_run              (1'(RUN)),
+        .ratio_n               (4'(N)),
+        .ssc_depth             (8'(DEPTH)),
+        .ssc_phase             (11'(PHASE)),
+        .override_band         (4'(BAND)),
+        .override_ng           (3'(NG)),
+        .override_icp          (4'(ICP)),
+        .override_use          (1'(USE)),
+        .RATIO                 (ratio),
+        .BAND                  (band),
+        .NG                    (ng),
+        .ICP                   (icp),
+        .OE                    (oe),
+        .RST                   (rst),
+        .PRE                   (pre),
+        .PREB                  (preb),
+        .SEL                   (sel),
+        .LOCK                  (),
+        .REF_LOST              (),
+        .status_lock_lost      (),
+        .status_cal_fail       (),
+        .status_fallback       (),
+        .status_ref_lost       (),
+        .status_running        (),
+        .status_window_restart (),
+        .ref_reset_n           ()
     );
 
     // MSB first, in the order of the deck's output nodes

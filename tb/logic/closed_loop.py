@@ -41,6 +41,7 @@ def status_fields(word):
     return {
         "lock": word & 1, "lol": (word >> 1) & 1, "cal_fail": (word >> 2) & 1,
         "fallback": (word >> 3) & 1, "ref_lost": (word >> 4) & 1, "running": (word >> 5) & 1,
+        "window": (word >> 6) & 1,
         "band": (word >> 8) & 15, "ng": (word >> 12) & 7, "icp": (word >> 16) & 15,
     }
 
@@ -86,6 +87,8 @@ class Loop:
         self.latest = 0
         self.toggle = 0
         self.window = (0, 0)
+        self.window_forced = None  # (VLO, VHI) held by a case, in place of the plant's comparators
+        self.last_edge_ps = 0
 
     def scale_ring(self, factor):
         """Move every band of the plant's ring by factor, as a drift of the die would."""
@@ -179,7 +182,7 @@ class Loop:
                     last_word = word & 0x7FFFF
                 if plant.pre and (plant.up or plant.down):
                     self.pump_while_preset += 1
-                window = (int(plant.vlo), int(plant.vhi))
+                window = self.window_forced or (int(plant.vlo), int(plant.vhi))
                 if window != self.window:
                     dut.VLO.value, dut.VHI.value = window
                     self.window = window
@@ -194,6 +197,7 @@ class Loop:
                     self.toggle ^= 1
                     dut.fb_toggle.set(Immediate(self.toggle))
                 self.fb_edges += 1
+                self.last_edge_ps = self.now_ps()
                 edge = plant.next_fb_edge(ratio)
         except Exception as error:  # reported by the case that owns the loop
             self.error = error

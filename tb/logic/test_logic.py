@@ -50,6 +50,17 @@ async def cold_start_case(case, dut, fits_name, n, limit_us=4000):
     return loop, trace, status
 
 
+async def stop_reference(loop):
+    """Stop REF after its next rising edge, in the harness and in the plant."""
+    dut = loop.dut
+    await FallingEdge(dut.REF)
+    last_edge_ps = loop.now_ps() + REF_PERIOD_NS * 500
+    await Timer(REF_PERIOD_NS * 1000 - 1000, "ps")
+    loop.clock.stop()
+    dut.REF.value = 0
+    loop.stop_ref((last_edge_ps - loop.origin_ps) * 1e-12 + 1e-9)
+
+
 def check_codes_against_reference(case, fits, n, status):
     code, band, difference = reference.first_search(fits, n)
     expected_icp = reference.icp_code(difference)
@@ -442,12 +453,7 @@ async def ref_lost(dut):
         case.check("run state, LOCK and OE high", ok and status["running"] and loop.read_controls().oe, status)
 
         # REF stops after its next rising edge, with no bus access from here on
-        await FallingEdge(dut.REF)
-        last_edge_ps = loop.now_ps() + REF_PERIOD_NS * 500
-        await Timer(REF_PERIOD_NS * 1000 - 1000, "ps")
-        loop.clock.stop()
-        dut.REF.value = 0
-        loop.stop_ref((last_edge_ps - loop.origin_ps) * 1e-12 + 1e-9)
+        await stop_reference(loop)
         edges = loop.fb_edges
         states = []
         while loop.fb_edges < edges + 14:
@@ -527,3 +533,138 @@ async def ratio_change(dut):
                    (status, controls.oe, controls.pre, controls.sel))
         check_preset(case, loop)
     await run_case(Case("ratio_change", "N written while locked, refused and accepted"), body)
+
+
+# Repairs of the drawn-divider review
+@cocotb.test()
+async def window_alarm_restarts(dut):
+    async def body(case):
+        loop, trace, status = await cold_start_case(case, dut, "tt", 10)
+        check_run(case, status)
+        searches = len(trace.search_codes)
+
+        # VHI stuck high from lock, as a comparator stuck at its output would hold it
+        loop.window_forced = (0, 1)
+        start = loop.now_ps()
+        status, ok = await wait_status(loop, lambda s: s["cal_fail"], 10000, poll_us=20)
+        case.note(cal_fail_after_us=round((loop.now_ps() - start) * 1e-6, 1),
+                  band_searches_after_lock=len(trace.search_codes) - searches)
+        case.check("CAL_FAIL within 10 ms of VHI stuck high", ok, status)
+        check_cal_fail(case, loop, status)
+        case.check("STATUS.WINDOW: the window alarm caused the last restart", status["window"], status)
+        case.check("no LOL, since LOCK never dropped", not status["lol"], status)
+        case.check("two recalibrations, the third alarm ends in CAL_FAIL",
+                   len(trace.search_codes) - searches == 2, trace.search_codes)
+        check_preset(case, loop)
+    await run_case(Case("window_alarm_restarts", "VHI stuck high for 10 ms from lock (R33)"), body)
+
+
+@cocotb.test()
+async def ratio_write_in_search(dut):
+    async def body(case):
+        fits = fits_of("tt")
+        loop, trace = await open_loop(dut, "tt")
+        loop.ratios = []
+        await loop.write("RATIO", 11)
+        await loop.write("CTRL", CTRL_EN | CTRL_RECAL)
+
+        # Each write lands on a REF edge at another phase of FB, which runs off REF during the search
+        phases = []
+        for index, n in enumerate([12, 11, 12, 11, 12, 11, 12, 11]):
+            await loop.wait_us(23 + 7 * index)
+            fb_period_ps = 2e12 * n / loop.plant.f_ring
+            await loop.write("RATIO", n)
+            capture_ps = loop.now_ps() - REF_PERIOD_NS * 500
+            phases.append(round(((capture_ps - loop.last_edge_ps) % fb_period_ps) / fb_period_ps, 2))
+        case.note(fb_phases=phases)
+        case.check("writes spread over the FB period", max(phases) - min(phases) > 0.5, phases)
+
+        status, ok = await wait_status(loop, lambda s: s["running"] or s["cal_fail"], 4000, poll_us=10)
+        ratios = loop.ratios
+        case.check("every RATIO the MMD saw lies within 6 to 14", min(ratios) >= 6 and max(ratios) <= 14,
+                   sorted(set(ratios)))
+        check_run(case, status)
+        check_codes_against_reference(case, fits, 11, status)
+        loop.ratios = []
+        await loop.wait_us(2)
+        case.check("RATIO exactly 11 in the run state with the spread off", set(loop.ratios) == {11},
+                   sorted(set(loop.ratios)))
+        check_preset(case, loop)
+    await run_case(Case("ratio_write_in_search", "N written 11 to 12 and back during the band search (R34)"),
+                   body)
+
+
+@cocotb.test()
+async def ref_lost_in_search(dut):
+    async def body(case):
+        fits = fits_of("tt")
+        loop, trace = await open_loop(dut, "tt")
+        await loop.write("RATIO", 10)
+        await loop.write("CTRL", CTRL_EN | CTRL_RECAL)
+
+        # Inside the low count of band code 3, with no bus access until REF is back
+        await loop.wait_us(300)
+        walked = list(trace.walked[-1])
+        await stop_reference(loop)
+        await Timer(2, "us")
+        await loop.resume_ref(int(loop.plant.time / (REF_PERIOD_NS * 1e-9)) + 2)
+        case.note(walked_before_stop=walked)
+
+        status, ok = await wait_status(loop, lambda s: s["running"] or s["cal_fail"], 3000, poll_us=10)
+        case.check("STATUS.REF_LOST set", status["ref_lost"], status)
+        case.check("the band search started again from band code 0 after REF came back",
+                   len(trace.walked) == 2 and trace.walked[1][:1] == [0] and trace.search_codes == [4, 4],
+                   (trace.search_codes, [(walk[0], walk[-1]) for walk in trace.walked]))
+        check_run(case, status)
+        check_codes_against_reference(case, fits, 10, status)
+        check_preset(case, loop)
+    await run_case(Case("ref_lost_in_search", "REF stopped for 2 us in the middle of the band search (R35)"), body)
+
+
+@cocotb.test()
+async def ratio_in_run_mode(dut):
+    async def body(case):
+        loop, trace = await open_loop(dut, "tt")
+        await loop.write("RATIO", 10)
+        await loop.write("OVERRIDE", 8 | (4 << 4) | (8 << 8))
+        await loop.write("CTRL", CTRL_EN | CTRL_RUN)
+        locked = await loop.wait_for(lambda c: c.lock, 60)
+        case.check("LOCK in CTRL.RUN mode at N = 10", locked is not None, locked)
+
+        await loop.write("RATIO", 12)
+        await loop.wait_us(1)
+        loop.ratios = []
+        await loop.wait_us(4)
+        case.check("the MMD divides by the new N = 12 on every cycle", set(loop.ratios) == {12},
+                   sorted(set(loop.ratios)))
+        status = await loop.status()
+        case.check("CTRL.RUN keeps the run state", status["running"] and not status["cal_fail"], status)
+    await run_case(Case("ratio_in_run_mode", "N written in CTRL.RUN mode reaches the MMD (R35)"), body)
+
+
+@cocotb.test()
+async def ratio_in_cal_fail(dut):
+    async def body(case):
+        fits = fits_of("dead_code4")
+        loop, trace = await open_loop(dut, "dead_code4")
+
+        # The divider free-runs at NG code 4, so the one lock trial at the forced codes fails
+        status, ok = await forced_codes_lock(loop, 10, 8, 4, 8)
+        check_cal_fail(case, loop, status)
+        await loop.write("OVERRIDE", 0)
+        await loop.write("RATIO", 12)
+        await loop.wait_us(1)
+        status = await loop.status()
+        controls = loop.read_controls()
+        case.check("a new N in CAL_FAIL restarts the calibration: CAL_FAIL clear, band search at VREF_LO",
+                   not status["cal_fail"] and controls.sel == 0, (status, controls.sel))
+        loop.ratios = []
+        await loop.wait_us(2)
+        case.check("the MMD divides by the new N = 12", set(loop.ratios) == {12}, sorted(set(loop.ratios)))
+
+        # A dead search code sends the band search round twice, about 3 ms at N = 12
+        status, ok = await wait_status(loop, lambda s: s["running"] or s["cal_fail"], 4000, poll_us=10)
+        check_run(case, status)
+        check_codes_against_reference(case, fits, 12, status)
+        check_preset(case, loop)
+    await run_case(Case("ratio_in_cal_fail", "N written in CAL_FAIL (R35)"), body)
