@@ -102,12 +102,18 @@ set xtrtol=7
 save v(ref) v(fb) v(xtop.ckp) v(xtop.ckn) v(ratio3) v(ratio2) v(ratio1) v(ratio0) v(vctrl) v(rst) v(vdda) i(vip)
 
 * warm-up, then REF and the RST release placed from the FB edges so far
-* The placement also stops the run once the REF cycles to judge are in.
 stop when time > $WARM_UP
 tran 16p $STOP_TIME 0 16p
 wrdata cycles_warm.txt v(fb) v(xtop.ckp) v(xtop.ckn) v(ratio3) v(ratio2) v(ratio1) v(ratio0)
 shell $PYTHON $ROOT/benches/loop_split.py place $PLACE_ARGUMENTS
 source cycles_place.ngs
+
+* stop once the REF cycles to judge are in
+* ngspice drops every breakpoint when a sourced script ends, so a stop set in
+* cycles_place.ngs never takes effect and the script only sets cycles_end. The warm-up's
+* stop is still true and would end the run again at once, so it is deleted should it survive.
+delete all
+stop when time > $cycles_end
 resume
 
 wrdata cycles_wave.txt v(ref) v(fb) v(xtop.ckp) v(xtop.ckn) v(ratio3) v(ratio2) v(ratio1) v(ratio0) v(vctrl) v(rst) v(vdda) i(vip)

@@ -33,6 +33,7 @@ FB_BUFFER_DELAY = 0.125e-9
 WARM_UP = 50e-9
 CYCLES_JUDGED = 11
 CYCLES_STOP = 400e-9
+END_MARGIN = 0.1e-9
 
 # whole transistor loop
 FULL_STOP = 4e-6
@@ -336,7 +337,7 @@ def place_reference(t, fb_v, ring_v, bits, words, stop, vdd, late=REF_LATE):
 
 
 def place_command(arguments):
-    """Run inside the cycles deck when the warm-up stops: writes the source and RST changes."""
+    """Run inside the cycles deck when the warm-up stops: writes the source and RST changes and the end."""
     folder = Path(arguments.folder)
     for name in ("cycles_place.ngs", "cycles_place.json"):
         (folder / name).unlink(missing_ok=True)
@@ -353,7 +354,7 @@ def place_command(arguments):
         ".control",
         f"alter @vrefsource[pulse] = [ 0 {vdd:g} {refdelay:.6e} 100p 100p 9.9n 20n ]",
         f"alter @vwarm[pulse] = [ {vdd:g} 0 {placed['release']:.6e} 50p 50p 1 2 ]",
-        f"stop when time > {placed['end']:.6e}",
+        f"set cycles_end = \"{placed['end']:.6e}\"",
         ".endc",
         "",
     ]))
@@ -477,7 +478,17 @@ def transistor_run(folder, header, netlist, vstart, vdd, cycles, stop, name):
         "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "KIT_CELLS": kit_cells(), "ROOT": ROOT,
         "WARM_UP": f"{WARM_UP:.4g}", "STOP_TIME": f"{stop:.4g}", "PYTHON": sys.executable,
         "PLACE_ARGUMENTS": place})
-    return cpu_seconds(run_ngspice(deck, name, folder))
+    cpu = cpu_seconds(run_ngspice(deck, name, folder))
+    check_end(folder, name)
+    return cpu
+
+
+def check_end(folder, name):
+    """The transistor run stopped at the end placed after its warm-up."""
+    end = json.loads((Path(folder) / "cycles_place.json").read_text())["end"]
+    t, _ = measure.read_wrdata(Path(folder) / "cycles_wave.txt", vectors=12)
+    if not end <= t[-1] <= end + END_MARGIN:
+        raise SplitError(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns, placed to end at {end * 1e9:.3f} ns")
 
 
 def cycles_run(folder, header, netlist, fits, band, n, vdd):

@@ -237,3 +237,22 @@ def test_check_words_refuses_a_short_word_or_another_code():
         loop_split.check_words([word[:20] for word in words], 15, 4, 8)
     with pytest.raises(loop_split.SplitError):
         loop_split.check_words(words, 7, 4, 8)
+
+
+def write_cycles_run(folder, end, last):
+    """A placed end and a cycles waveform of 12 vectors whose last time point is `last`."""
+    (folder / "cycles_place.json").write_text(f'{{"end": {end!r}}}')
+    rows = []
+    for t in np.linspace(0.0, last, 50):
+        rows.append(" ".join(f"{t:.9e} 0.0" for _ in range(12)))
+    (folder / "cycles_wave.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("last, stopped", [(283.404e-9, True), (400e-9, False), (250e-9, False)])
+def test_cycles_run_stops_at_its_end(tmp_path, last, stopped):
+    write_cycles_run(tmp_path, 283.402e-9, last)
+    if stopped:
+        loop_split.check_end(tmp_path, "cycles")
+    else:
+        with pytest.raises(loop_split.SplitError, match="placed to end at 283.402 ns"):
+            loop_split.check_end(tmp_path, "cycles")
