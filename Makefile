@@ -68,6 +68,11 @@ synth:
 	yosys -q -l build/logic/synth.log -p "read_slang $(RTL); synth -top biequad_logic; \
 	  select -assert-none t:\$$*latch* t:\$$_DLATCH*"
 
+# logic through the stock OpenROAD flow into build/flow, then timed at the slow and fast corners
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/flow_bench.py
+
 # every configuration in signoff/; the limits files are included by them
 signoff: all venv
 	status=0; \

@@ -558,6 +558,36 @@ The APB registers are these. Reset values, access rules and the meaning of every
 
 OVERRIDE.BAND and STATUS.BAND hold the 4-bit band code, so their lowest bit is the ring's TRIM.
 
+Logic implementation
+--------------------
+
+The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd, and the routed design is
+timed at the slow corner (ss, 1.60 V, 100 C, max RC) and the fast corner (ff, 1.95 V, -40 C, min RC)
+with a 5% derate (flow bench, ``make flow``, on the tree of the commit that brings the flow). REF is
+timed at 20 ns. FB is timed at 9.0 ns, the band search at N = 8 with the ring at its top at ff, and
+the spread datapath, which moves only in lock, at 15 ns (ratio 6 at 400 MHz). Every crossing between
+the two clocks is a named exception (Logic through the OpenROAD flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - standard cells, area, utilisation
+     - 5,540 cells, 57,483 um², 34%
+   * - routing violations (DRC, antenna, unrouted nets)
+     - 0
+   * - worst setup slack, slow
+     - 1.618 ns, ``mash.ratio[1]`` to RATIO[1] (4.52 ns window of the MMD)
+   * - worst setup slack into REF, slow
+     - 3.135 ns, ``bands.best_difference[1]`` to ``bands.error_weighted[20]``
+   * - worst hold slack, slow
+     - 0.258 ns, REF reset synchroniser to the reset of ``registers.override_icp[2]``
+   * - worst setup slack, fast
+     - 3.468 ns, ``mash.ratio[1]`` to RATIO[1]
+   * - worst hold slack, fast
+     - 0.111 ns, REF reset synchroniser to the reset of ``registers.override_icp[2]``
+
 The loop
 --------
 
@@ -651,7 +681,6 @@ signoff/pending lists every open item with its reason and best figure. These are
   the divider's input is needed and has not been tried yet
   (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt, 0.02 points inside the
   upper limit, and miss at ss (47.38%) and ff (53.41%) in ``make quad-corners`` on 1bea21f.
-* The OpenROAD flow on the logic is not built, so the route, setup and hold rows have no figures.
 * ``make fallback-full`` has been run at tt only.
 * The window rows are judged without mismatch. Over 30 seeds at tt IB_RING spreads 5.96% (one sigma),
   and at ff band code 0 starts at 0.781 GHz, 1.9% under the 0.796 GHz that N = 8 needs at the

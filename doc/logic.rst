@@ -176,9 +176,11 @@ and REF_LOST has cleared, and then starts the calibration afresh. Without this a
 spans the gap would hold the FB edges counted while REF stood still (design review, R35).
 
 Two test modes skip parts of this. With CTRL.RUN and EN the logic goes to its run state with the
-OVERRIDE codes and the triangle at SSC.PHASE, without calibration or restarts, as soon as N has
-reached the FB domain. With OVERRIDE.USE and EN, calibration skips the searches and runs one lock
-test at the OVERRIDE codes.
+OVERRIDE codes and the triangle at SSC.PHASE, without calibration or restarts, as soon as N has reached
+the FB domain. The OVERRIDE codes must lock with the spread on, because the profile and the MASH are
+timed for FB in lock (Logic through the OpenROAD flow, Exceptions). With OVERRIDE.USE and EN,
+calibration skips the searches and runs one lock test at the OVERRIDE codes.
+
 Outside the run state and calibration (EN low) the logic holds VCTRL at VREF_MID with the codes at
 band code 0, NG 4 and ICP 8, or at the OVERRIDE codes when USE is set.
 

@@ -26,10 +26,12 @@ module band_search (
     localparam logic [13:0] DIFFERENCE_HIGH = 14'd442;
     localparam logic [3:0]  LAST_CODE = 4'd15;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         SETTLE,
         COUNT,
+        SUBTRACT,
+        WEIGH,
         JUDGE
     } state_t;
 
@@ -42,36 +44,37 @@ module band_search (
     logic [12:0] valid_low;
     logic [12:0] valid_high;
     logic [13:0] best_error;
-
     logic [13:0] difference;
+    logic [13:0] error;
+    logic [22:0] error_weighted;
+    logic [22:0] best_weighted;
+
+    logic [13:0] difference_now;
     logic        brackets;
     logic        slope_ok;
     logic        rises;
     logic        valid;
     logic        passes;
     logic [13:0] sum_error;
-    logic [13:0] error;
-    logic [22:0] error_weighted;
-    logic [22:0] best_weighted;
+    logic [13:0] error_now;
     logic        better;
 
-    // Judgement of the code just counted
-    assign difference = {1'b0, count_high} - {1'b0, count_low};
-    assign brackets   = count_low <= TARGET && count_high >= TARGET;
-    assign slope_ok   = !difference[13] && difference >= DIFFERENCE_LOW
-                        && difference <= DIFFERENCE_HIGH;
+    // Judgement of the code just counted, over three REF cycles (difference and error, their products,
+    // the comparison), since the whole of it misses one cycle at the slow corner
+    assign difference_now = {1'b0, count_high} - {1'b0, count_low};
+    assign brackets       = count_low <= TARGET && count_high >= TARGET;
+    assign slope_ok       = !difference[13] && difference >= DIFFERENCE_LOW
+                            && difference <= DIFFERENCE_HIGH;
     // A trim code lies about half a band step above the code below it, so the counts rise about half
     // as far from code to code. The test asks only for a rise, so it holds for interleaved codes.
-    assign rises      = !have_valid || (count_low > valid_low && count_high > valid_high);
-    assign valid      = slope_ok && rises;
-    assign passes     = valid && brackets;
+    assign rises          = !have_valid || (count_low > valid_low && count_high > valid_high);
+    assign valid          = slope_ok && rises;
+    assign passes         = valid && brackets;
 
     // Distance from VREF_MID in units of ΔV/2: |4096 - low - high| / difference
-    assign sum_error      = 14'd4096 - {1'b0, count_low} - {1'b0, count_high};
-    assign error          = sum_error[13] ? -sum_error : sum_error;
-    assign error_weighted = error * best_difference;
-    assign best_weighted  = best_error * difference[8:0];
-    assign better         = !found || error_weighted < best_weighted;
+    assign sum_error = 14'd4096 - {1'b0, count_low} - {1'b0, count_high};
+    assign error_now = sum_error[13] ? -sum_error : sum_error;
+    assign better    = !found || error_weighted < best_weighted;
 
     assign busy = state != IDLE;
 
@@ -92,6 +95,10 @@ module band_search (
             level_high      <= 1'b0;
             best_band       <= 4'd0;
             best_difference <= 9'd0;
+            difference      <= 14'd0;
+            error           <= 14'd0;
+            error_weighted  <= 23'd0;
+            best_weighted   <= 23'd0;
         end else begin
             done <= 1'b0;
 
@@ -128,13 +135,25 @@ module band_search (
                             timer <= 16'd0;
                             if (level_high) begin
                                 count_high <= fb_count - count_start;
-                                state      <= JUDGE;
+                                state      <= SUBTRACT;
                             end else begin
                                 count_low  <= fb_count - count_start;
                                 level_high <= 1'b1;
                                 state      <= SETTLE;
                             end
                         end
+                    end
+
+                    SUBTRACT: begin
+                        difference <= difference_now;
+                        error      <= error_now;
+                        state      <= WEIGH;
+                    end
+
+                    WEIGH: begin
+                        error_weighted <= error * best_difference;
+                        best_weighted  <= best_error * difference[8:0];
+                        state          <= JUDGE;
                     end
 
                     JUDGE: begin

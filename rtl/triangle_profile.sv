@@ -118,7 +118,10 @@ module triangle_profile (
             quiet        <= 1'b1;
         end else begin
             quiet <= quiet_offset;
-            if (offset == 23'd0) begin
+
+            // While quiet the product may still be settling from an N or DEPTH write, and the timing
+            // constraints give it the run state's longer FB cycle, so RATIO takes N alone
+            if (quiet_offset || offset == 23'd0) begin
                 integer_part <= n_word;
                 fraction     <= 26'd0;
             end else begin

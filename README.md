@@ -48,6 +48,7 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 | Power in NG mode, N = 12, spread on (mW) | at most 25 | 9.238 | 9.416 | 9.952 | loop, as above |
 | Lock in fallback | locked | locked | | | fallback (two-run split), extracted, as above |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, c4ef1cb |
+| Logic flow: routing violations, worst setup and hold slack at the slow and fast corners (ns) | 0, at least 0, at least 0 | 0, 1.618, 0.111 | | | routed logic, flow (`make flow`), tree of the commit that brings the flow |
 
 With the coarse trim the sixteen band codes overlap inside the preset window at tt, ss and ff, so the
 calibration finds a band code for every N from 8 to 12 at every corner, and the loop locks at all
@@ -56,7 +57,7 @@ of the specification's ranges, including ss devices with low R and C (+1.39%, 11
 `make crossings-ring` on 789f05f). The quadrature error misses with the ring's
 own drive of about 0.22 V pp a side, because offsets in the divider's clock devices turn into timing
 error. With wider divider loads the duty rows hold at tt, and miss at ss (47.38%) and ff (53.41%) in
-`make quad-corners` on the extracted divider. The OpenROAD flow on the logic is not built. signoff/pending lists these and every other open item with its best figure. The
+`make quad-corners` on the extracted divider. signoff/pending lists these and every other open item with its best figure. The
 whole transistor loop (`make loop-full`) with the trim locked at tt in 2.03 us at 9.341 mW and at ff
 in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
 
@@ -106,10 +107,12 @@ Longer runs are make targets whose results are recorded in doc/design_notes, fai
 | `make layout-plot` | the picture of the drawn divider, doc/plots/cmldiv_layout.png |
 | `make lock-plot`, `make phase-noise-plot` | the loop's settling run and the phase-noise plot at tt |
 | `make sizing` | the gm/ID tables in sizing/tables |
+| `make flow` | the logic through the kit's OpenROAD flow and its timing at the slow and fast corners (also the flow bench) |
 
 ## Required tools
 
 ngspice 45 with the XSPICE code models (d_cosim with Icarus), Icarus Verilog, Yosys with read_slang,
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the logic's flow, `make flow`),
 Magic (which draws the divider from the kit's device generators, `make layout`), Netgen and KLayout
 (for the sign-off's DRC and LVS, and KLayout's Python module in $PYTHON_EXE for the layout picture),
 the sky130A kit in $PDK_ROOT, Python 3 with venv (the Makefile installs NumPy, SciPy, Matplotlib,
