@@ -221,7 +221,8 @@ until it is.
      - serious
      - The flow draft took 1.25 GHz as the MMD's input and over-constrained the RATIO path three times.
      - The MMD runs on CKI, and FB's fastest period is CKI at the highest band the search reaches over N.
-     - Pending with the flow.
+     - The FB clock of the flow's constraints (9.0 ns) and the FB-to-RATIO bound, and the flow bench's
+       setup and hold rows (doc/flow.rst).
    * - R28
      - serious
      - The ring moves 3.7 to 5.3 GHz per volt on IB_RING, and the bias block's noise there gave 80 to
@@ -272,3 +273,159 @@ until it is.
        cannot be read.
      - The FB watchdog clears LOCK and OE asynchronously, and LOCK and REF_LOST are pins.
      - The logic bench's ref_lost case.
+
+Review of the drawn divider
+---------------------------
+
+Once the logic, the model, the corners and the divider's layout had landed, the design was reviewed
+again by runs that the project's benches did not make (R30 to R40): more mismatch seeds on the
+extracted divider with one device group's mismatch taken out at a time, the ring-driven divider at
+corners the project never ran, an independent ring noise estimate and sequences that the logic bench
+did not hold. The plan changed after it was reviewed once more (R41 to R45). Rows whose fix is not
+built yet name the work that takes them up, and their figures stay on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R30
+     - serious
+     - Quadrature error 6.25 deg worst of 30 at tt (rms 2.81 deg). Only 0.16 V pp a side reaches the
+       divider's clock gates, so the offsets of the clock pairs and the NG pairs (2 x 1 um) become time
+       at a slow crossing. The error falls about as swing^-1.3.
+     - A linear CML input stage inside cmldiv gives at least 0.45 V pp a side at the clock gates at
+       1.2 GHz at every corner, with NG pairs of about four times the area. Design target 2 deg worst of
+       30 at tt, ss and ff.
+     - Not built yet. The quadrature and duty work covers it with quad_error at tt (30 samples),
+       ``make quad-corners`` at ss and ff and the clock swing printed by the quad and div benches.
+       quad_error and quad_mismatch_corners stay pending until then.
+   * - R31
+     - serious
+     - At ss, 1.89 V, -40 C the div bench judges the I/Q lag from about 7 ns while the divider takes
+       10 to 12 ns to reach quadrature, so it reports a one-point NG range and 5 search-code failures.
+     - The div bench judges a point only after its lag is steady over a window, with a time-out that
+       fails.
+     - Not built yet. The quadrature and duty work adds the div bench at ss, 1.89 V, -40 C as a project
+       row.
+   * - R32
+     - moderate
+     - The search-code row counts every band code at VREF_HI. At ss, 1.89 V, -40 C band code 15 reaches
+       1.59 to 1.66 GHz, above the divider's range, where it miscounts.
+     - The row covers only the band codes and voltages that the calibration can visit for N = 8 to 12,
+       and the div bench adds a case in which the ring runs above the divider's range and comes back.
+     - Not built yet. The quadrature and duty work covers it with the div bench's rows.
+   * - R33
+     - serious
+     - With VHI held high in lock the sequencer restarts every 2.26 ms for ever, with CAL_FAIL and LOL
+       never set and OE low about 56% of the time, because the 1 ms of lock clears the restart count
+       on the cycle the alarm fires.
+     - The lock time that clears the count restarts with every alarm, so a window restart counts. The
+       third restart ends in CAL_FAIL, and STATUS.WINDOW says that the window alarm caused the last
+       restart.
+     - The logic bench's window_alarm_restarts case (VHI stuck high for 10 ms from lock), which failed
+       on the earlier RTL (doc/design_notes/logic-window-alarm-restarts.rst).
+   * - R34
+     - serious
+     - N entered the FB domain with no synchroniser, sampled on every FB cycle during calibration, so a
+       write from 11 to 12 could show a torn word (15 among them) for one cycle.
+     - N crosses by a toggle handshake. The REF side holds the word and toggles a request, which a
+       two-flop synchroniser takes into the FB domain, and the triangle profile loads N only on that
+       synchronised request.
+     - The logic bench's ratio_write_in_search case (N written 11 to 12 and back at several FB phases
+       during the band search, RATIO within 6 to 14), which a zero-delay simulation passes either
+       way, and the flow's timing report, in which every crossing is a named exception in the
+       constraints (doc/flow.rst).
+   * - R35
+     - moderate
+     - A REF that stopped during the band search was acted on only in the run state, so a band count
+       spanning the gap could pick a wrong band. In CTRL.RUN mode a new N never reached the MMD, and a
+       new N written in CAL_FAIL was forgotten.
+     - A REF loss aborts a calibration in progress, which starts again once REF is back. A new N reaches
+       the MMD in every state, and in CAL_FAIL it starts a new calibration.
+     - The logic bench's ref_lost_in_search, ratio_in_run_mode and ratio_in_cal_fail cases, which
+       failed on the earlier RTL (doc/design_notes/logic-ref-lost-calibration.rst and
+       doc/design_notes/logic-ratio-writes.rst).
+   * - R36
+     - moderate
+     - The FB domain was clocked by a gate (fb_falling = !FB), and the REF reset was synchronised twice.
+     - The FB-domain registers use the falling edge of FB, and each domain has one reset synchroniser.
+     - The flow bench's setup and hold rows (flow.setup_slack_ns, flow.hold_slack_ns) and its clock
+       report, and the logic bench's reset test.
+   * - R37
+     - serious
+     - The model-against-transistors row scores 11 reference cycles, under one loop time constant, so a
+       model with a quarter of C1 or 0.75 of the pump current can pass.
+     - The comparison covers at least 1 us after a step of each sign on transistors, from a warm-up
+       long enough for the ring's rate to settle, and short tests show that wrong models score over
+       20%.
+     - Not built yet. The work on the model's dynamics covers it with loop.model_error_pct and the
+       scoring's tests.
+   * - R38
+     - moderate
+     - The cycles run went on to 400 ns although it was placed to end near 286 ns, about 30% of its
+       CPU. A negative phase step could not be passed, and nothing checked that REF's first edge came
+       after RST was released.
+     - The cycles run stops at its placed end and the loop bench fails when the waveform goes past it.
+       The sign of the step and the check on REF's first edge come with the model's dynamics work.
+     - The loop bench at every corner and the CI CPU time (doc/design_notes/loop-cycles-stop.rst). The
+       sign and the first-edge check are not built yet.
+   * - R39
+     - moderate
+     - Jitter at ff N = 9 is 48.3 ps against 50, with 1.7 ps left for the MMD's, PFD's, pump switches',
+       divider's and buffers' timing noise and the reference, which the model does not count.
+     - The model counts those sources from .noise at their bias points, states the reference noise
+       and scales the bias noise like the ring's. Design target 40 ps at every corner.
+     - Not built yet. The work on the model's noise covers it with the jitter row by source.
+   * - R40
+     - moderate
+     - The window rows are judged without mismatch, and at ff band code 0 starts at 0.781 GHz against
+       the 0.796 GHz that N = 8 needs, with IB_RING spreading 5.96% one sigma.
+     - The band plan keeps its window margin over IB_RING's mismatch, run over 30 samples at ss and ff
+       by a make target.
+     - Not built yet. The quadrature and duty work covers it together with R44.
+   * - R41
+     - serious
+     - A separate clock buffer large enough for the swing slows the ring 4.8 to 5.6%, so band code 15
+       at ss falls under 1.2 GHz.
+     - The divider's input stage loads the ring by at most 25 fF a side at 1.2 GHz, Miller included,
+       and the ring rows are run again with the new load.
+     - Not built yet. The quadrature and duty work covers it with the ring bench's rows on the redrawn
+       divider and the div bench's input probe.
+   * - R42
+     - serious
+     - A separate buffer block would change what drives the divider in the specification's divider row,
+       and would stay a schematic with estimated wiring.
+     - The clock amplifier is the divider's own input stage, drawn and extracted with cmldiv, and both
+       layout faults are made again on the new layout.
+     - Not built yet. The quadrature and duty work covers it with the div rows on the extracted divider
+       and the divider's own configuration.
+   * - R43
+     - serious
+     - The duty misses at ss (47.38%) and ff (53.41%) come from load and buffer mismatch on top of a
+       systematic shift (49.25% at ss, 50.87% at ff).
+     - Centre the shift over corners and cut the load and buffer mismatch. Design target 50 +/- 1.5% in
+       30 samples at tt, ss and ff.
+     - Not built yet. The quadrature and duty work covers it with the duty rows at tt and
+       ``make quad-corners``. quad_mismatch_corners stays pending until then.
+   * - R44
+     - serious
+     - At ff band code 0 clears N = 8's need by 1.9% and one sigma of IB_RING moves it 2.5%, so about
+       22% of ff dies could not calibrate N = 8, and about 10% at ss for N = 12.
+     - Cut IB_RING's mismatch at its source and hold three sigma of window margin at both ends, run
+       over 30 samples at ss and ff.
+     - Not built yet. The quadrature and duty work covers it with the recorded window run over
+       mismatch.
+   * - R45
+     - moderate
+     - A comparison over several loop time constants at both signs at every corner costs about as much
+       as the transistor run that the two-run split took out of CI.
+     - CI keeps the short cycles at every corner, and adds one row at tt on a cycles run of at least
+       1 us with a step of each sign. A make target runs it at ss and ff, and the CPU comes from the
+       stopped cycles run (R38).
+     - Not built yet. The work on the model's dynamics covers it with the dynamics row at tt and the
+       recorded runs at ss and ff.
