@@ -48,3 +48,14 @@ div       282, 205                    identical               d4a7ee2 with the C
 quad      43.5 with KLU               identical to 3e7dc66's  one run without mismatch
 model     320, 318                    identical               3097bbb, 1bea21f
 ========= =========================== ======================= =====================================
+
+The logic's flow
+----------------
+
+The flow bench adds the logic's OpenROAD flow to CI: 964 s of CPU in ``make flow`` (two threads, 559 s
+of it in detailed routing and 200 s in global routing). The cycles run of the loop and fallback
+benches now stops at its placed end, which took 151 s of CPU off the loop bench at tt
+(doc/design_notes/loop-cycles-stop.rst). The CI run on commit 290cb4d (fresh clone, empty HOME) ended
+SIGNOFF OPEN for biequad, with quad_error the only open item, and SIGNOFF PASS for cmldiv, in 2,047 s
+of wall time and 9,765 s of CPU. That is 765 s over the 150-minute aim, against 11,106 s for the
+previous CI run without the flow. Cutting the rest is still open.
