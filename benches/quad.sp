@@ -171,7 +171,7 @@ let trim_found = const.trim
 echo "ring at $&fring GHz in band $&band_found, trim $&trim_found, with VCTRL $&vctrl_found V"
 
 * main run
-save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(clki) v(clkq) v(fbi) v(fbq) v(oe) i(vmeter_buf)
+save v(ckp) v(ckn) v(xdiv.gckp) v(ip) v(in) v(qp) v(qn) v(clki) v(clkq) v(fbi) v(fbq) v(oe) i(vmeter_buf)
 tran 10p 37n 0 10p
 
 let vsup = const.vsup
@@ -193,6 +193,11 @@ let error = abs(360*(lag/period - 0.25))
 meas tran ckhi max v(ckp) from=16n to=28n
 meas tran cklo min v(ckp) from=16n to=28n
 let swing = 1000*(ckhi - cklo)
+
+* swing at the clock pairs' gates
+meas tran gatehi max v(xdiv.gckp) from=16n to=28n
+meas tran gatelo min v(xdiv.gckp) from=16n to=28n
+let gate_swing = 1000*(gatehi - gatelo)
 
 * buffered duty cycle, I
 meas tran ri1 when v(clki)=$&half rise=1 td=16n
@@ -319,6 +324,7 @@ echo "duty_hi_pct = $&duty_hi"
 echo "skew_rise_deg = $&skew_rise"
 echo "skew_fall_deg = $&skew_fall"
 echo "clock_swing_mv = $&swing"
+echo "gate_swing_mv = $&gate_swing"
 echo "ring_ghz = $&fring"
 echo "oe_gate_ok = $&gate_ok"
 echo "delay_out_ps = $&delay_out"
