@@ -77,6 +77,8 @@ XICKH SIH GCKN TI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.3
 XITAIL TI VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
 
 * I negative-gm pair
+* Four times the old area at the same W/L, so the pair's offset, which moves
+* the latch's crossings, halves while its gm and the NG range stay.
 XINGP MIN MIP SING VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XINGN MIP MIN SING VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
@@ -107,7 +109,7 @@ XQCKH SQH GCKP TQ VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.3
 * Q latch tail
 XQTAIL TQ VTAIL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
 
-* Q negative-gm pair
+* Q negative-gm pair, as the I one
 XQNGP MQN MQP SQNG VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XQNGN MQP MQN SQNG VSS sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
