@@ -242,3 +242,54 @@ timing error of every offset, so that is the next step, on the ring's side. It h
 4.84 deg at worst at ss (sample 12, rms 2.60 deg, 10 of 30 over 3 deg) and
 5.02 deg at ff (sample 25, rms 3.11 deg, 14 over). The buffered duty reached
 47.02% at ss (sample 13) and 53.11% at ff (sample 7).
+
+Attempts with a clock input stage
+---------------------------------
+
+The held-out runs on a worst sample of the drawn divider (6.09 deg) gave
+2.66 deg without the clock pairs' mismatch, 4.10 deg without the NG pairs'
+and 0.66 deg without both, with the ring and the buffers under 0.05 deg. The
+same sample with two and three times the swing at the clock gates gave 2.31
+and 1.46 deg. So the next attempts raise the swing at the gates with a
+differential pair of the divider's own ahead of the coupling capacitors, and
+give the NG pairs four times their area (see the note on the divider's clock
+input stage).
+
+These attempts ran on the schematic (``--schematic``), the ring driving the
+divider, on the tree of commit f3a0722 with only analog/cmldiv.spice and the
+quad bench's new gate swing figure changed. Without mismatch that tree gives
+0.13 deg and 49.95% duty at tt (run q0s). Attempts 4 and 5 were judged
+without mismatch only, because each missed a design target there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (run)
+     - Change
+     - Quadrature error, worst (sample), RMS, samples over 3 deg
+     - Duty, lowest and highest (%)
+   * - 4 (q5tt)
+     - input pair 8 um at L = 0.15 um on a 700 uA tail with 1.29 kOhm loads,
+       coupling capacitors 11 um by 11 um, NG pairs 4 um at L = 0.3 um,
+       clock devices 8 um for track and hold
+     - without mismatch 1.80 (4.69 at ss), from the coupling's slow settling
+     - 50.00, 50.03 without mismatch
+   * - 5 (x5tt, x5ff)
+     - as 4, with a 900 uA tail and gate bias resistors of 5.94 kOhm
+     - without mismatch 0.08, but 0.44 V pp a side at the gates at ff with
+       16 fF of drawn wiring added on each gate node
+     - 50.01, 50.01 without mismatch
+   * - 6 (q6mc)
+     - as 5, with a 12 um input pair on a 1 mA tail
+     - 1.59 (10), 0.61, 0
+     - 48.65 (21), 51.07 (18)
+
+Attempt 6 (``signoff sim signoff/biequad.toml quad --corner tt --schematic
+-j 3``, run q6mc) meets the quadrature error with margin on the schematic.
+The swing at the gates spreads from 0.61 to 0.66 V pp a side over the 30
+samples, against about 0.16 V on the drawn divider before. The buffered skew
+still reaches 3.59 deg on rising edges (sample 17) and 5.46 deg on falling
+edges (sample 10). The CML outputs of sample 10 are only 1.59 deg from
+quadrature, so most of that skew arises after them, in the buffers. The new devices shift the
+kit's random draws, so these samples are not those of the earlier runs. The
+drawn divider has not been run with the stage.
