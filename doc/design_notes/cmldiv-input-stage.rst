@@ -89,8 +89,9 @@ The div bench's input capacitance of one clock side at 1.2 GHz and tt is
 17.2 fF on the schematic (run d6tt), against 13.5 fF for the bare divider
 (run d0s) and 18.9 fF for the drawn bare divider. The design target is
 25 fF once drawn, Miller included.
-With the stage the ring's fastest band tops out at 1.24 GHz at ss (ring
-bench, run r6ss), over the 1.2 GHz it must reach.
+With the stage the ring's fastest band tops out at 1.240 GHz at ss (ring
+bench, run r6ss), against 1.253 GHz with the bare divider (run r0ss, commit
+f3a0722), a loss of 1.0% that leaves it over the 1.2 GHz it must reach.
 
 The stage draws 1.08 mA at tt, or 1.94 mW, from the divider's supply (the div
 bench's divider current went from 1428 to 2508 uA, runs d0s and d6tt).
@@ -98,7 +99,9 @@ Because the stage's current counts in both the NG mode and the fallback, the
 tail saving against the fallback falls from 8.1% to 5.7%.
 
 The NG range at tt is 0.601 to 1.453 GHz (run d6tt, 0.603 to 1.454 GHz
-before), and the fallback divides from 0.705 to 1.203 GHz.
+before), and the fallback divides from 0.705 to 1.203 GHz. At ss the NG
+range is 0.599 to 1.324 GHz with no failing search code, and the input
+capacitance is 17.2 fF (run d6ss).
 
 Quadrature and duty
 -------------------
