@@ -101,7 +101,9 @@ tail saving against the fallback falls from 8.1% to 5.7%.
 The NG range at tt is 0.601 to 1.453 GHz (run d6tt, 0.603 to 1.454 GHz
 before), and the fallback divides from 0.705 to 1.203 GHz. At ss the NG
 range is 0.599 to 1.324 GHz with no failing search code, and the input
-capacitance is 17.2 fF (run d6ss).
+capacitance is 17.2 fF (run d6ss). At ff it is 0.712 to 1.457 GHz with
+17.0 fF (run d6ff), inside the locked rows but short of the 0.6 GHz design
+target at the bottom. The bare divider was not run at ff for comparison.
 
 Quadrature and duty
 -------------------
