@@ -42,38 +42,51 @@ Cwstack stack VSS 0.3f $ wire, est.
 
 .subckt cml2cmos INP INN OE OUT OUTF VDD VSS IB
 
-* Each input is AC-coupled into an inverter whose gate rests at the
-* switching point of a shorted replica, so each side is cut at its own mean
-* and the CML common mode no longer sets the crossing. IB is left unused.
-* The 50 fF caps keep about 0.8 of the swing against the gates and wiring.
-xcp INP gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcn INN gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* tails from IB, 100 uA each
+xta tail_a IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xtb tail_b IB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* amplifier A, output follows INP
+xa1 mirror_a INP tail_a VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2 amp_p INN tail_a VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3 mirror_a mirror_a VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa4 amp_p mirror_a VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* amplifier B, output follows INN
+xb1 mirror_b INN tail_b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2 amp_n INP tail_b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3 mirror_b mirror_b VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xb4 amp_n mirror_b VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Each amplifier output is AC-coupled into an inverter whose gate rests at
+* the switching point of a shorted replica. The inverter then cuts the
+* amplifier's swing at its own mean, wherever the tail node and the CML
+* common mode put that swing. The 50 fF caps keep most of the swing against
+* the inverter gates.
+xca amp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb amp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * About 6 kOhm makes a 0.4 ns bias time constant. The gates then settle
 * within two periods of the divider's start, so the OE synchronizer clears
 * its power-up state before OE rises. A 0.8 ns constant missed that at ss.
-xbp gate_p trip VSS sky130_fd_pr__res_high_po_0p35 l=7
-xbn gate_n trip VSS sky130_fd_pr__res_high_po_0p35 l=7
+xba gate_p trip VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbb gate_n trip VSS sky130_fd_pr__res_high_po_0p35 l=7
 
-* replica, sized as the first inverters
+* replica, sized as the inverters
 xrn trip trip VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xrp trip trip VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xrp trip trip VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* first inverters
-xap amp_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xaq amp_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xan amp_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xam amp_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* The pfet of 3 um against 1 um centres the duty cycle at tt. With 2 um the
+* mid nodes rose late into the keeper and the clock inverters, and OUT
+* showed 51.0%.
+xi1n mid_n gate_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xi1p mid_n gate_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xi2n mid_p gate_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xi2p mid_p gate_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
-* The second inverters keep the first ones' ratio, so they switch at the
-* first ones' resting level at every corner.
-xi1n mid_n amp_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xi1p mid_n amp_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xi2n mid_p amp_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xi2p mid_p amp_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
-
-* The keeper averages the two sides, each of which is above its own mean
-* for about 52.5% of a period. Keep it at half the second inverters' drive.
+* The keeper averages the two sides, which both sit above their own mean for
+* a little more than half a period. It stays at about half the inverters'
+* drive, because a keeper as strong as the inverters latches.
 xk1n mid_n mid_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xk1p mid_n mid_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xk2n mid_p mid_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -94,11 +107,15 @@ xs2 sync enable clk clkb VDD VSS cml2cmos_dffn
 xgo clk enable OUT VDD VSS cml2cmos_gate
 xgf clk VDD OUTF VDD VSS cml2cmos_gate
 
+Cwtaila tail_a VSS 1f $ wire, est.
+Cwtailb tail_b VSS 1f $ wire, est.
+Cwmira mirror_a VSS 1f $ wire, est.
+Cwmirb mirror_b VSS 1f $ wire, est.
+Cwampp amp_p VSS 1f $ wire, est.
+Cwampn amp_n VSS 1f $ wire, est.
 Cwgatep gate_p VSS 1f $ wire, est.
 Cwgaten gate_n VSS 1f $ wire, est.
 Cwtrip trip VSS 1f $ wire, est.
-Cwampp amp_p VSS 1f $ wire, est.
-Cwampn amp_n VSS 1f $ wire, est.
 Cwmidn mid_n VSS 1f $ wire, est.
 Cwmidp mid_p VSS 1f $ wire, est.
 Cwclk clk VSS 3f $ wire, est.
