@@ -167,3 +167,57 @@ under 3 deg. The OE check passes in all 30 samples.
 Runs: b30_tt (commit f3a0722) and r30_tt
 (``signoff sim signoff/biequad.toml quad --corner tt``). The 30 samples at
 ss and ff have not been run with the new buffer.
+
+The two worst samples of run r30_tt, rerun with the mismatch of chosen
+devices removed (mult=1e12 in a scratch copy of the run's netlist, under
+signoff's .spiceinit), show that the divider and the buffer carry the
+error in about equal parts. The CML figure is the differential crossing of
+the same output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, output
+     - Mismatch removed from
+     - CML duty (%)
+     - OUT duty (%)
+   * - 17, I
+     - nothing
+     - 48.92
+     - 47.74
+   * - 17, I
+     - every device of both buffers
+     - 48.92
+     - 48.82
+   * - 17, I
+     - replica and coupled inverters
+     - 48.92
+     - 48.64
+   * - 17, I
+     - input amplifiers
+     - 48.92
+     - 48.04
+   * - 17, I
+     - the divider's load resistors
+     - 48.66
+     - 47.50
+   * - 2, Q
+     - nothing
+     - 50.86
+     - 52.07
+   * - 2, Q
+     - every device of both buffers
+     - 50.87
+     - 50.75
+   * - 2, Q
+     - the divider's load resistors
+     - 50.70
+     - 51.92
+
+In the buffer the replica and the coupled inverters (1 um and 3 um at
+minimum length) still carry most of the spread. The divider's load
+resistors no longer matter at these samples. With four times their mismatch
+area (mult=4 on the eight pieces) sample 17 gave 47.62% and sample 2
+52.00%, so the rest of the divider's own error comes from its other
+devices. Larger replica and inverter devices are the next step on the
+buffer's side. They load only the amplifiers, not the divider.
