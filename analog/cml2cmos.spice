@@ -58,21 +58,39 @@ xb2 amp_n INP tail_b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 xb3 mirror_b mirror_b VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xb4 amp_n mirror_b VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* The first inverters are skewed toward a high threshold because the
-* amplifier outputs swing from the tail node, not from VSS, up to VDD.
-xi1n mid_n amp_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xi1p mid_n amp_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58
-xi2n mid_p amp_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xi2p mid_p amp_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.740 as=1.740 pd=12.58 ps=12.58
+* Each amplifier output is AC-coupled into an inverter whose gate rests at
+* the switching point of a shorted replica. The inverter then cuts the
+* amplifier's swing at its own mean, wherever the tail node and the CML
+* common mode put that swing. The 50 fF caps keep most of the swing against
+* the inverter gates.
+xca amp_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb amp_n gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* The cross-coupled pair pulls mid_n and mid_p back to complementary levels,
-* which centres the crossing when both amplifier outputs stay high too long.
-* Keep this ratio to the first inverters. A pair twice as wide latches and
-* OUT stops.
-xk1n mid_n mid_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xk1p mid_n mid_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.974 as=0.974 pd=7.30 ps=7.30
-xk2n mid_p mid_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xk2p mid_p mid_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.974 as=0.974 pd=7.30 ps=7.30
+* About 6 kOhm makes a 0.4 ns bias time constant. The gates then settle
+* within two periods of the divider's start, so the OE synchronizer clears
+* its power-up state before OE rises. A 0.8 ns constant missed that at ss.
+xba gate_p trip VSS sky130_fd_pr__res_high_po_0p35 l=7
+xbb gate_n trip VSS sky130_fd_pr__res_high_po_0p35 l=7
+
+* replica, sized as the inverters
+xrn trip trip VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xrp trip trip VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+
+* The pfet of 3 um against 1 um centres the duty cycle at tt. With 2 um the
+* mid nodes rose late into the keeper and the clock inverters, and OUT
+* showed 51.0%.
+xi1n mid_n gate_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xi1p mid_n gate_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xi2n mid_p gate_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xi2p mid_p gate_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+
+* The keeper averages the two sides, which both sit above their own mean for
+* a little more than half a period. It stays at about half the inverters'
+* drive, because a keeper as strong as the inverters latches.
+xk1n mid_n mid_p VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xk1p mid_n mid_p VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xk2n mid_p mid_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xk2p mid_p mid_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * clock and its complement
 xc1n clk mid_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -95,6 +113,9 @@ Cwmira mirror_a VSS 1f $ wire, est.
 Cwmirb mirror_b VSS 1f $ wire, est.
 Cwampp amp_p VSS 1f $ wire, est.
 Cwampn amp_n VSS 1f $ wire, est.
+Cwgatep gate_p VSS 1f $ wire, est.
+Cwgaten gate_n VSS 1f $ wire, est.
+Cwtrip trip VSS 1f $ wire, est.
 Cwmidn mid_n VSS 1f $ wire, est.
 Cwmidp mid_p VSS 1f $ wire, est.
 Cwclk clk VSS 3f $ wire, est.
