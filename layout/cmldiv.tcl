@@ -271,25 +271,82 @@ pin VDD $vdd_tap [expr {$base + 5.31}] up
 
 set top [channel Z [expr {$base + 9.04 + 0.6}] {PB IB VTAIL FB1 FB2 FB3 VBS VDD VBCK}]
 
-# tail row, ten 10 um fingers a side
+# tail row, ten 10 um fingers a side for each latch and, outside them, for
+# the input stage
 set base [expr {$top + 0.6}]
 set row {up A}
 set tail_y [expr {$base + 5.63}]
 foreach {side netmap} $halves {
   half_mos nfet_01v8 10 1 10 7.02 $tail_y up {VSS TI VSS TI VSS TI VSS TI VSS TI VSS} VTAIL VSS
+  half_mos nfet_01v8 10 1 10 21.06 $tail_y up {VSS KT VSS KT VSS KT VSS KT VSS KT VSS} IB VSS
 }
 rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
-set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
+
+# The stage's outputs lie below the bias track, so the bias resistors' lines
+# from above never cross the tail lines.
+set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL IB KT KOP VBCK KON}]
+
+# Input stage row: the pair (ABBA, 6 um units, CKN's inside) on the centre
+# line, then the loads, the coupling capacitors and their bias resistors.
+# The capacitors' bottom plates keep 1.2 um from other metal3.
+set base [expr {$top + 0.9}]
+set row {up A2 down A}
+set stage_top [channel A2 [expr {$base + 11.4 + 0.6}] {VDD CKP CKN {} {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
+set stage_y [expr {$base + 3.785}]
+foreach side {-1 1} {
+  set netmap {}
+  half_mos nfet_01v8_lvt 6 0.15 1 [expr {0.5*$pitch}] $stage_y up {KOP KT} CKN
+  half_mos nfet_01v8_lvt 6 0.15 1 [expr {1.5*$pitch}] $stage_y up {KT KON} CKP
+}
+set stage_edge [expr {2*$pitch}]
+set load_x [expr {$stage_edge + 0.6 + 1.27}]
+set cap_inner [expr {$load_x + 1.27 + 0.6}]
+set cap_x [expr {$cap_inner + 6.43}]
+set bias_x [expr {$cap_x + 6.43 + 0.6 + 0.74}]
+set cap_y [expr {$base + 5.7}]
+foreach side {-1 1} output {KOP KON} clock {GCKP GCKN} orientation {0 h} {
+  res res_high_po_1p41 4.4 [expr {$side*$load_x}] [expr {$base + 4.845}] VDD $output
+
+  # Each capacitor's bottom plate terminal (metal4, on the inner side) rises
+  # to its clock track, and its top plate drops to the output track.
+  place [device_cell cap_mim_m3_1 w 11 l 11] [expr {$side*$cap_x}] $cap_y $orientation
+  set plate_x [expr {$side*($cap_inner + 0.26)}]
+  via3 $plate_x $track(A2,$clock)
+  rect m4 [expr {$plate_x-0.2}] [expr {$cap_y + 5.6}] [expr {$plate_x+0.2}] $track(A2,$clock)
+  extend A2 $clock $plate_x
+  set top_x [expr {$side*($cap_inner + 2.53)}]
+  via3 $top_x $track(A,$output)
+  rect m4 [expr {$top_x-0.2}] $track(A,$output) [expr {$top_x+0.2}] [expr {$cap_y - 5.2}]
+  extend A $output $top_x
+
+  # The bias resistor's top contact joins the bottom plate on metal3.
+  set bias_y [expr {$base + 5.145}]
+  res res_high_po_0p35 5 [expr {$side*$bias_x}] $bias_y - VBCK
+  set contact_y [expr {$bias_y + 3.445}]
+  via1 [expr {$side*$bias_x}] $contact_y
+  via2 [expr {$side*$bias_x}] $contact_y
+  rect m3 [expr {$side*$bias_x}] [expr {$contact_y - 0.2}] [expr {$side*($cap_x + 6.33)}] [expr {$contact_y + 0.2}]
+}
+
+# The outputs' tracks and the input tracks are drawn to equal length, so
+# each clock sees the same wiring.
+extend A KOP [expr {(1.5*$pitch + 0.295)}]
+extend A KON [expr {-(1.5*$pitch + 0.295)}]
+extend A2 CKN [expr {-1.5*$pitch}]
+extend A2 CKN [expr {1.5*$pitch}]
+rail $base -$edge $edge
+rail [expr {$base + 7.57}] -$stage_edge $stage_edge
+set top $stage_top
 
 # clock devices in 2 um units, the hold ones next to the centre line
 set base [expr {$top + 0.6}]
-set row {up B down A}
+set row {up B down A2}
 set clock_y [expr {$base + 1.785}]
 foreach {side netmap} $halves {
   for {set col 0} {$col < 8} {incr col} {
     set d [expr {($col + 0.5)*$pitch}]
-    if {$col < 6} {
+    if {$col < 4} {
       half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIH} GCKN
     } else {
       half_mos nfet_01v8_lvt 2 0.15 1 $d $clock_y down {TI SIT} GCKP
@@ -316,21 +373,28 @@ rail $base -$edge $edge
 rail [expr {$base + 4.57}] -$edge $edge
 set top [channel C [expr {$base + 4.57 + 0.6}] {QN {} IN {} IP {} QP NG0 {MIP MQP} NG1 {MIN MQN} NG2}]
 
-# negative-gm pair in 1 um halves (ABBA) and its tail switches in 1 um units
+# Negative-gm pair in 2 um halves (ABBA), then its tail switches in 1 um
+# units. The two groups differ in height, so each keeps its own rings.
 set base [expr {$top + 0.6}]
 set row {up D1 down C}
-set ng_y [expr {$base + 1.285}]
+set ng_pitch 1.73
+set ng_y [expr {$base + 1.785}]
+set switch_y [expr {$base + 1.285}]
+set switch_start [expr {4*$ng_pitch + 0.6}]
+set switch_end [expr {$switch_start + 8*$pitch}]
 foreach {side netmap} $halves {
   foreach col {0 1 2 3} drain {MIN MIP MIP MIN} gate {MIP MIN MIN MIP} {
-    half_mos nfet_01v8_lvt 1 0.15 1 [expr {($col + 0.5)*$pitch}] $ng_y down [list SING $drain] $gate
+    half_mos nfet_01v8_lvt 2 0.3 1 [expr {($col + 0.5)*$ng_pitch}] $ng_y down [list SING $drain] $gate
   }
-  foreach col {4 5 6 7 8 9 10} code {0 1 1 2 2 2 2} {
-    half_mos nfet_01v8 1 0.15 1 [expr {($col + 0.5)*$pitch}] $ng_y down [list SING_DAC IT$code] NG$code
+  foreach col {0 1 2 3 4 5 6} code {0 1 1 2 2 2 2} {
+    half_mos nfet_01v8 1 0.15 1 [expr {$switch_start + ($col + 0.5)*$pitch}] $switch_y down [list SING_DAC IT$code] NG$code
   }
-  dummy nfet_01v8 1 [expr {11.5*$pitch}] $ng_y
+  dummy nfet_01v8 1 [expr {$switch_start + 7.5*$pitch}] $switch_y
 }
 rail $base -$edge $edge
-rail [expr {$base + 2.57}] -$edge $edge
+rail [expr {$base + 3.57}] [expr {-4*$ng_pitch}] [expr {4*$ng_pitch}]
+rail [expr {$base + 2.57}] -$switch_end -$switch_start
+rail [expr {$base + 2.57}] $switch_start $switch_end
 set top [channel D1 [expr {$base + 2.57 + 0.6}] {{SING SQNG} {SING_DAC SQNG_DAC} {MIN MQN} {IT0 QT0} {MIP MQP} {IT1 QT1} {IT2 QT2}}]
 set top [channel D2 $top {{MIN MQN} {} {MIP MQP}}]
 
@@ -363,28 +427,8 @@ set chip_top [expr {$top + 0.6}]
 rect m1 -$edge 0 [expr {-$edge - 1.5}] $chip_top
 rect m1 $edge 0 [expr {$edge + 1.5}] $chip_top
 
-# Clock coupling capacitors next to the clock rows, and their bias
-# resistors outside them, mirrored. A resistor's top contact joins the
-# bottom plate of its capacitor directly on metal3.
-set clock_track $track(A,GCKP)
-set cap_y $track(A,GCKP)
-foreach side {-1 1} clock {GCKP GCKN} orientation {h 0} {
-  set cap_x [expr {$side*(14.6 + 3.93)}]
-  place [device_cell cap_mim_m3_1 w 6 l 6] $cap_x $cap_y $orientation
-  extend A $clock $cap_x
-
-  set row {up A down Z}
-  set res_x [expr {$side*(14.6 + 7.86 + 0.3 + 0.74)}]
-  set res_y [expr {$cap_y - 9.695}]
-  res res_high_po_0p35 17.5 $res_x $res_y - VBCK
-  via1 $res_x $cap_y
-  via2 $res_x $cap_y
-  rect m3 $res_x [expr {$cap_y - 0.2}] [expr {$side*(14.6 + 7.86 - 0.1)}] [expr {$cap_y + 0.2}]
-  rail [expr {$res_y - 11.395}] $res_x [expr {$side*$edge}]
-}
-
 # risers on the centre line
-foreach net {VTAIL IB NG0 NG1 NG2 VBCK VDD} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} chans {{Z A} {Z E} {Y C} {Y C} {Y C} {Y Z} {Z E}} {
+foreach net {VTAIL IB NG0 NG1 NG2 VBCK VDD} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} chans {{Z A} {Z A E} {Y C} {Y C} {Y C} {Y Z A} {Z A2 E}} {
   riser $net $x {*}$chans
 }
 
@@ -393,25 +437,25 @@ foreach {side netmap} $halves {
   foreach net {TI IP MIP IN MIN IT0 IT1 IT2} d {3.2 4.0 4.8 5.6 6.4 7.2 8.0 8.8} chans {{A B} {B C} {C D1 D2} {B C} {C D1 D2} {D1 E} {D1 E} {D1 E}} {
     riser [n $net] [expr {$side*$d}] {*}$chans
   }
-  jumper D1 [n SING] [n SING_DAC] [expr {$side*4*$pitch}]
+  jumper D1 [n SING] [n SING_DAC] [expr {$side*($switch_start - 0.3)}]
 }
 
 # negative-gm tail contacts
-via2 [expr {-4*$pitch}] $track(D1,SING)
-via2 [expr {4*$pitch}] $track(D1,SQNG)
+via2 [expr {-($switch_start - 0.3)}] $track(D1,SING)
+via2 [expr {$switch_start - 0.3}] $track(D1,SQNG)
 
 # The clock tracks cross over near the centre line, so that each clock
 # has the same share of long and short gate lines and the same neighbours.
-link A GCKP GCKP.M [expr {-$pitch}]
-link A GCKP.M GCKP.U $pitch
-link A GCKN.U GCKN 0
+link A2 GCKP GCKP.M [expr {-$pitch}]
+link A2 GCKP.M GCKP.U $pitch
+link A2 GCKN.U GCKN 0
 
 # pins down to their tracks
 foreach entry $pins {
   lassign $entry net x y chan
-  if {$chan eq "A" && $net eq "GCKP" && $x > -$pitch} {
+  if {$chan eq "A2" && $net eq "GCKP" && $x > -$pitch} {
     set net [expr {$x < $pitch ? "GCKP.M" : "GCKP.U"}]
-  } elseif {$chan eq "A" && $net eq "GCKN" && $x < 0} {
+  } elseif {$chan eq "A2" && $net eq "GCKN" && $x < 0} {
     set net GCKN.U
   }
   set ty $track($chan,$net)
@@ -442,8 +486,8 @@ foreach {name chan} {IP C IN C QP C QN C MIP D2 MIN D2 MQP D2 MQN D2 NG2 C NG1 C
   lassign $span($chan,$name) low high
   port_label $name m3 [expr {($low + $high)/2}] $track($chan,$name)
 }
-port_label CKP m4 -18.53 $cap_y
-port_label CKN m4 18.53 $cap_y
+port_label CKP m3 0 $track(A2,CKP)
+port_label CKN m3 0 $track(A2,CKN)
 port_label VDD m3 0 $track(E,VDD)
 port_label VSS m1 [expr {-$edge - 0.75}] [expr {$chip_top/2}]
 
