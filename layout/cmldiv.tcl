@@ -283,16 +283,17 @@ foreach {side netmap} $halves {
 rail $base -$edge $edge
 rail [expr {$base + 11.26}] -$edge $edge
 
-# The stage's outputs lie below the bias track, so the bias resistors' lines
-# from above never cross the tail lines.
-set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL IB KT KOP VBCK KON}]
+# KOP and KON lie on either side of KT, each with an empty slot on its
+# other side, so both see the same neighbours.
+set top [channel A [expr {$base + 11.26 + 0.6}] {{TI TQ} VTAIL IB {} KOP KT KON {} VBCK {}}]
 
 # Input stage row: the pair (ABBA, 6 um units, CKN's inside) on the centre
 # line, then the loads, the coupling capacitors and their bias resistors.
-# The capacitors' bottom plates keep 1.2 um from other metal3.
-set base [expr {$top + 0.9}]
+# The empty top slot of channel A keeps the capacitors' bottom plates
+# 1.2 um from other metal3 (capm.2b).
+set base [expr {$top + 0.6}]
 set row {up A2 down A}
-set stage_top [channel A2 [expr {$base + 11.4 + 0.6}] {VDD CKP CKN {} {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
+set stage_top [channel A2 [expr {$base + 11.4 + 0.6}] {VDD {} CKP {} CKN {} {GCKP GCKN} GCKP.M {GCKN.U GCKP.U}}]
 set stage_y [expr {$base + 3.785}]
 foreach side {-1 1} {
   set netmap {}
@@ -303,7 +304,10 @@ set stage_edge [expr {2*$pitch}]
 set load_x [expr {$stage_edge + 0.6 + 1.27}]
 set cap_inner [expr {$load_x + 1.27 + 0.6}]
 set cap_x [expr {$cap_inner + 6.43}]
-set bias_x [expr {$cap_x + 6.43 + 0.6 + 0.74}]
+
+# The bias resistors stand over a source stripe of the input tail, because
+# the tail's drain lines rise past the bias track to KT.
+set bias_x [expr {21.06 + 1.29}]
 set cap_y [expr {$base + 5.7}]
 foreach side {-1 1} output {KOP KON} clock {GCKP GCKN} orientation {0 h} {
   res res_high_po_1p41 4.4 [expr {$side*$load_x}] [expr {$base + 4.845}] VDD $output
@@ -427,8 +431,9 @@ set chip_top [expr {$top + 0.6}]
 rect m1 -$edge 0 [expr {-$edge - 1.5}] $chip_top
 rect m1 $edge 0 [expr {$edge + 1.5}] $chip_top
 
-# risers on the centre line
-foreach net {VTAIL IB NG0 NG1 NG2 VBCK VDD} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} chans {{Z A} {Z A E} {Y C} {Y C} {Y C} {Y Z A} {Z A2 E}} {
+# Risers on the centre line. IB and VDD pass over the input pair at equal
+# distances from the centre, and the others end below it.
+foreach net {VTAIL IB NG0 NG1 NG2 VDD VBCK} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} chans {{Z A} {Z A E} {Y C} {Y C} {Y C} {Z A2 E} {Y Z A}} {
   riser $net $x {*}$chans
 }
 
