@@ -496,6 +496,11 @@ port_label CKN m3 0 $track(A2,CKN)
 port_label VDD m3 0 $track(E,VDD)
 port_label VSS m1 [expr {-$edge - 0.75}] [expr {$chip_top/2}]
 
+# internal labels
+foreach name {GCKP GCKN} x {-5 5} {
+  port_label $name m3 $x $track(A2,$name)
+}
+
 file mkdir build/layout
 gds write build/layout/cmldiv.gds
 quit -noprompt
