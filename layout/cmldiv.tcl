@@ -431,8 +431,8 @@ set chip_top [expr {$top + 0.6}]
 rect m1 -$edge 0 [expr {-$edge - 1.5}] $chip_top
 rect m1 $edge 0 [expr {$edge + 1.5}] $chip_top
 
-# Risers on the centre line. IB and VDD pass over the input pair at equal
-# distances from the centre, and the others end below it.
+# Risers on the centre line. VTAIL and VBCK end below the input stage, so
+# IB and VDD are the outermost over its pair, at equal distances from the centre.
 foreach net {VTAIL IB NG0 NG1 NG2 VDD VBCK} x {-2.4 -1.6 -0.8 0.0 0.8 1.6 2.4} chans {{Z A} {Z A E} {Y C} {Y C} {Y C} {Z A2 E} {Y Z A}} {
   riser $net $x {*}$chans
 }
