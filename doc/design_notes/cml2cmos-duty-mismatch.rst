@@ -1,6 +1,10 @@
 cml2cmos: duty cycle spread over mismatch
 =========================================
 
+The first inverters and keeper named here were replaced when the buffer's duty
+was centred over corners (see the note on the duty over corners). The runs
+below were made on the earlier buffer.
+
 The first quad run over 30 mismatch samples at tt gave a buffered duty cycle
 of 48.10 to 51.60%, inside the 47.5 to 52.5% limit but with little margin.
 The first inverters were then nfet 0.5 um and pfet 3 um, with a keeper of

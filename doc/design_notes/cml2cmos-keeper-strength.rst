@@ -1,6 +1,10 @@
 cml2cmos: cross-coupled keeper strength
 =======================================
 
+The first inverters and keeper sized here were replaced when the buffer's duty
+was centred over corners (see the note on the duty over corners). The history
+below stands.
+
 The two mirror amplifiers swing from their tail node (about 0.45 V at tt) up
 to VDD, so each output sits above VDD/2 for about 53.5% of the period at
 600 MHz. Both halves carry this error in the same direction, so mid_n and

@@ -1,6 +1,11 @@
 Divider layout
 ==============
 
+This note describes the layout before the clock input stage. The floorplan's
+rules below still hold; the input stage row, the larger capacitors and the new
+NG and clock rows are described in the note on the input stage's layout, and
+the area and wiring there replace the figures below.
+
 The divider is drawn by layout/cmldiv.tcl, a Magic batch script that places
 the kit's device generators and wires them with painted metal. `make layout`
 writes build/layout/cmldiv.gds (top cell cmldiv), and `make layout-plot`
