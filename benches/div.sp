@@ -81,13 +81,18 @@ cwdummy_q dummy_q 0 3f
 .control
 set num_threads=1
 
-* Every run settles for 2 ns and 6 ring cycles, then judges 4 output periods.
-* The ring settles within 4 cycles of its kick, but the buffers' OE
-* synchronizers pass CKI only after two divided clocks, which is what the
-* 6 cycles cover. The latch tail current creeps for tens of ns after each
-* start, so the band-top runs that give the NG and fallback tail currents
-* settle for 6 ns and 8 cycles, to keep tail_saving where a longer window
-* put it.
+* Every run settles for 2 ns and 6 ring cycles, then measures the ring over
+* 4 output periods. The ring settles within 4 cycles of its kick, but the
+* buffers' OE synchronizers pass CKI only after two divided clocks, which is
+* what the 6 cycles cover. The latch tail current creeps for tens of ns after
+* each start, so the band-top runs that give the NG and fallback tail
+* currents settle for 6 ns and 8 cycles, to keep tail_saving where a longer
+* window put it.
+* The divider is judged on a window as long as the ring's, which starts with
+* it and moves on one output period at a time until the I/Q lag at each of
+* its I rises lies within holdtol of the others. At ss and -40 C the divider
+* takes 10 to 12 ns from its kick to reach quadrature. A point still not
+* steady after holdmax periods fails.
 * Sweep state lives in the const plot, which survives each run's destroy.
 setplot const
 let vsup = supply
@@ -96,6 +101,11 @@ let vrefhi = 0.65*vsup
 let nwin = 4
 let nlead = 6
 let settle = 2e-9
+let holdtol = 0.01
+let holdmax = 12
+let spanmargin = 0.075
+let overdrive = 24e-9
+let recoverymax = 400e-9
 let runlead = nlead
 let runsettle = settle
 
@@ -107,8 +117,14 @@ let maplo = vector(8)
 let maphi = vector(8)
 let mapoff = 0
 let trimratio = 1
-let mapfails = 0
 let mapswing = 1e9
+let mapgate = 1e9
+let mapoklo = vector(8)
+let mapokhi = vector(8)
+let mapokoff = 0
+let gatelost = 0
+let fover = 0
+let recovery = -1
 
 * sweep targets (GHz): the band top, aimed a little over the divider's
 * 1.25 GHz limit, then down and up from it
@@ -138,6 +154,8 @@ let cinff = 0
 let fmeas = 0
 let ok = 0
 let swing = 0
+let gate = -1
+let gatetop = -1
 let itail = 0
 
 * NG code sweep and ranges
@@ -158,11 +176,6 @@ let fbtail = -1
 let fbswing = -1
 let unreachable = 0
 let fprev = 0
-let short = 0
-let longer = 0
-let tnext = 0
-let late = 0
-let slow = 0
 let longlead = 8
 let longsettle = 6e-9
 
@@ -286,148 +299,201 @@ while const.going > 0
   end
   let const.runlead = const.nlead
   let const.runsettle = const.settle
-  if const.phase = 2 | const.phase = 5 | const.slow > 0
+  if const.phase = 2 | const.phase = 5
     let const.runlead = const.longlead
     let const.runsettle = const.longsettle
   end
   let ncount = const.runlead + 2*const.nwin + 1
   let tstop = const.runsettle + ncount/(0.97*fexp) + 4*tstep
-  if const.longer > 0
-    let tstop = const.runsettle + 2*ncount/(0.97*fexp)
-    if const.tnext > 0
-      let tstop = const.tnext
-    end
-  end
-  save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(clki) i(vdiv)
-  tran $&tstep $&tstop 0 $&tstep
+  let tlimit = tstop + (2*const.holdmax + 4)/(0.9*fexp)
 
-  * ring period over 2 nwin cycles after settling
-  let vck = v(ckp) - v(ckn)
+  * The run is paused at its planned length and resumed only while the
+  * divider has not settled, so a settled point costs no more than before.
+  save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(clki) i(vdiv) v(xdiv.gckp)
+  stop when time > $&tstop
+  tran $&tstep $&tlimit 0 $&tstep
+
   let tfirst = const.runsettle
   let nring = 2*const.nwin
-  let ncheck = nring + const.runlead
-  let n = length(time)
-
-  * Edges count only up to three steps before the end, because the last
-  * step is cut to land on the stop time.
-  let tend = time[n-1] - 3*const.tstep
-  let tcount = (time gt tfirst)*(time lt tend)
-  let sck = vck gt 0
-  let rck = sck[1,n-1]*(1 - sck[0,n-2])*tcount[1,n-1]
-  let nck = floor(mean(rck)*(n - 1) + 0.5)
+  let nwin = const.nwin
   let fmeas = 0
   let runok = 0
   let swing = 0
   let itail = 0
+  let gate = -1
+  let tin = 0
   let ni = -1
   let nq = -1
   let nc = -1
-  let const.late = 0
   let drift = -1
   let lag = -1
-  if nck > ncheck
-    let nfirst = const.runlead + 1
-    meas tran tr1 when vck=0 rise=$&nfirst td=$&tfirst
+  let spread = -1
+  let shift = 0
+  let judging = 1
+  while judging > 0
+    let n = length(time)
+
+    * Edges count only up to three steps before the end, because the last
+    * step of a finished run is cut to land on the stop time.
+    let tend = time[n-1] - 3*const.tstep
+    let vck = v(ckp) - v(ckn)
+    let tcount = (time gt tfirst)*(time lt tend)
+    let sck = vck gt 0
+    let rck = sck[1,n-1]*(1 - sck[0,n-2])*tcount[1,n-1]
+    let nck = floor(mean(rck)*(n - 1) + 0.5)
+    let nfirst = const.runlead + 1 + 2*shift
     let nlast = nfirst + nring
-    meas tran tr2 when vck=0 rise=$&nlast td=$&tfirst
-    let tin = (tr2 - tr1)/nring
-    let fmeas = 1e-9/tin
-    meas tran ckhi max v(ckp) from=$&tr1 to=$&tr2
-    meas tran cklo min v(ckp) from=$&tr1 to=$&tr2
-    let swing = 1000*(ckhi - cklo)
-    meas tran isupply avg i(vdiv) from=$&tr1 to=$&tr2
-    let itail = -1e6*isupply
+    let more = nck le nlast
+    if more = 0
 
-    * divided edges counted at IP-IN, QP-QN and CKI over the same window
-    let tt = time[1,n-1]
-    let inside = (tt ge tr1)*(tt lt tr2)
-    let sdiv = (v(ip) - v(in)) gt 0
-    let ni = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
-    let sdiv = (v(qp) - v(qn)) gt 0
-    let nq = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
+      * ring period, swing and tail current over 2 nwin cycles after settling
+      if shift = 0
+        meas tran tr1 when vck=0 rise=$&nfirst td=$&tfirst
+        meas tran tr2 when vck=0 rise=$&nlast td=$&tfirst
+        let tin = (tr2 - tr1)/nring
+        let fmeas = 1e-9/tin
+        meas tran ckhi max v(ckp) from=$&tr1 to=$&tr2
+        meas tran cklo min v(ckp) from=$&tr1 to=$&tr2
+        let swing = 1000*(ckhi - cklo)
+        meas tran isupply avg i(vdiv) from=$&tr1 to=$&tr2
+        let itail = -1e6*isupply
 
-    * CKI is counted over a window of the same length that ends at its last
-    * rise before tr2 and starts half an output period after a rise. The
-    * buffer's delay is still settling by tens of ps after OE opens, and on
-    * the ring's own window an edge could land on either boundary.
-    let sdiv = v(clki) gt 0.5*const.vsup
-    let rc = sdiv[1,n-1]*(1 - sdiv[0,n-2])
-    let before = rc*(tt lt tr2)
-    let nc = 0
-    if mean(before) > 0
-      let tcl = vecmax(tt*before)
-      let nc = floor(mean(rc*(tt gt tcl - (2*const.nwin - 1)*tin)*(tt le tcl))*(n - 1) + 0.5)
-    end
-    let const.late = (ni = const.nwin)*(nq = const.nwin)*(nc ne const.nwin)
-    let runok = (ni = const.nwin)*(nq = const.nwin)*(nc = const.nwin)
-
-    * I must hold its phase to the ring over the window, and Q must lag I by
-    * a quarter period within 30 deg
-    if runok > 0
-      let vid = v(ip) - v(in)
-      let vqd = v(qp) - v(qn)
-      let nwin = const.nwin
-      meas tran ti1 when vid=0 rise=1 td=$&tr1
-      meas tran ti2 when vid=0 rise=$&nwin td=$&tr1
-      meas tran tq1 when vqd=0 rise=1 td=$&ti1
-      let drift = abs((ti2 - ti1)/(2*tin) - (nwin - 1))
-      let lag = (tq1 - ti1)/(2*tin)
-      if drift > 0.1
-        let runok = 0
+        * Swing at GCKP, a cycle at a time, because the coupled gate level
+        * still moves over the window. GCKP exists only where the layout
+        * labels it, and a failed measure keeps the value set before it.
+        let gatesum = 0
+        let cycle = 0
+        while cycle < nring
+          let edge = nfirst + cycle
+          meas tran tc1 when vck=0 rise=$&edge td=$&tfirst
+          let edge = edge + 1
+          meas tran tc2 when vck=0 rise=$&edge td=$&tfirst
+          let gatehi = -1e9
+          let gatelo = 1e9
+          meas tran gatehi max v(xdiv.gckp) from=$&tc1 to=$&tc2
+          meas tran gatelo min v(xdiv.gckp) from=$&tc1 to=$&tc2
+          let gatesum = gatesum + (gatehi - gatelo)
+          let cycle = cycle + 1
+        end
+        if gatehi > -1e8 & gatelo < 1e8
+          let gate = 1000*gatesum/nring
+        end
       end
-      if abs(lag - 0.25) > 1/12
-        let runok = 0
+
+      * divided edges counted at IP-IN, QP-QN and CKI over a window of the
+      * same length, moved on by one output period at a time
+      meas tran tw1 when vck=0 rise=$&nfirst td=$&tfirst
+      meas tran tw2 when vck=0 rise=$&nlast td=$&tfirst
+      let tt = time[1,n-1]
+      let inside = (tt ge tw1)*(tt lt tw2)
+      let sdiv = (v(ip) - v(in)) gt 0
+      let ni = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
+      let sdiv = (v(qp) - v(qn)) gt 0
+      let rq = sdiv[1,n-1]*(1 - sdiv[0,n-2])
+      let nq = floor(mean(rq*inside)*(n - 1) + 0.5)
+
+      * CKI is counted over a window of the same length that ends at its last
+      * rise before tw2 and starts half an output period after a rise. The
+      * buffer's delay is still settling by tens of ps after OE opens, and on
+      * the ring's own window an edge could land on either boundary.
+      let sdiv = v(clki) gt 0.5*const.vsup
+      let rc = sdiv[1,n-1]*(1 - sdiv[0,n-2])
+      let before = rc*(tt lt tw2)
+      let nc = 0
+      if mean(before) > 0
+        let tcl = vecmax(tt*before)
+        let nc = floor(mean(rc*(tt gt tcl - (2*const.nwin - 1)*tin)*(tt le tcl))*(n - 1) + 0.5)
+      end
+
+      * I must hold its phase to the ring over the window, and Q must lag I
+      * by a quarter period within 30 deg. The lag is judged only once it
+      * has stayed within holdtol at each of the window's I rises.
+      if (ni eq nwin)*(nq eq nwin)*(nc eq nwin) > 0
+        let vid = v(ip) - v(in)
+        let vqd = v(qp) - v(qn)
+        meas tran ti1 when vid=0 rise=1 td=$&tw1
+        meas tran ti2 when vid=0 rise=$&nwin td=$&tw1
+        let more = mean(rq*(tt gt ti2)*(tt lt tend)) eq 0
+        if more = 0
+          let lags = vector(nwin)
+          let k = 0
+          while k < nwin
+            let edge = k + 1
+            meas tran tik when vid=0 rise=$&edge td=$&tw1
+            meas tran tqk when vqd=0 rise=1 td=$&tik
+            let lags[k] = (tqk - tik)/(2*tin)
+            let k = k + 1
+          end
+          let spread = vecmax(lags) - vecmin(lags)
+          let drift = abs((ti2 - ti1)/(2*tin) - (nwin - 1))
+          let lag = lags[0]
+          if spread le const.holdtol
+            let runok = (drift le 0.1)*(abs(lag - 0.25) le 1/12)
+            let judging = 0
+          end
+        end
+      end
+      if judging > 0 & more = 0
+        let shift = shift + 1
+        if shift > const.holdmax
+          let judging = 0
+        end
+      end
+    end
+
+    * Where the data end before the window or the Q rise it needs, the
+    * run goes on by the ring cycles still missing, from the last ring
+    * period seen, or twice as long where fewer than two edges came.
+    if more > 0
+      if time[n-1] > tlimit - 2*const.tstep
+        let judging = 0
+      else
+        let tnext = 2*time[n-1]
+        if nck > 1
+          meas tran tla when vck=0 rise=$&nck td=$&tfirst
+          let nprev = nck - 1
+          meas tran tlb when vck=0 rise=$&nprev td=$&tfirst
+          let missing = nlast + 2 - nck
+          if missing < 2
+            let missing = 2
+          end
+          let tnext = tla + 1.05*missing*(tla - tlb) + 4*const.tstep
+        end
+        delete all
+        stop when time > $&tnext
+        resume
       end
     end
   end
+  delete all
+
   let const.fmeas = fmeas
   let const.ok = runok
   let const.swing = swing
   let const.itail = itail
+  let const.gate = gate
   let phasenow = const.phase
   let codenow = const.code
   let bandnow = const.band
   let trimnow = const.trim
   let vcnow = const.vc
-  echo "run phase $&phasenow code $&codenow band $&bandnow trim $&trimnow vctrl $&vcnow f_ghz $&fmeas swing_mv $&swing counts $&ni $&nq $&nc drift $&drift lag $&lag divides $&runok tail_ua $&itail"
-  let const.short = nck le ncheck
-  let const.tnext = 0
-  if const.short > 0 & nck > 1
-    meas tran tla when vck=0 rise=$&nck td=$&tfirst
-    let nprev = nck - 1
-    meas tran tlb when vck=0 rise=$&nprev td=$&tfirst
-    let const.tnext = tla + 1.05*(ncheck + 2 - nck)*(tla - tlb) + 4*const.tstep
-  end
+  let holdnow = shift
+  let points = length(time)
+  echo "run phase $&phasenow code $&codenow band $&bandnow trim $&trimnow vctrl $&vcnow f_ghz $&fmeas swing_mv $&swing gate_mv $&gate counts $&ni $&nq $&nc shift $&holdnow spread $&spread drift $&drift lag $&lag divides $&runok tail_ua $&itail points $&points"
   destroy all
-
-  * A run that ended before its count gets one more, which repeats it up to
-  * where it ended. Its length comes from the last ring period seen, or is
-  * twice the first where fewer than two edges came.
-  let redo = 0
-  if const.short > 0 & const.longer = 0
-    let const.longer = 1
-    let redo = 1
-  end
-
-  * Where I and Q divide but CKI has not come through yet, the divider was
-  * slow to start from its kick (about 6 ns at ss and -40 C). Such a run is
-  * repeated once with the band top's long settling.
-  if redo = 0 & const.late > 0 & const.slow = 0 & const.runsettle < const.longsettle
-    let const.slow = 1
-    let redo = 1
-  end
 
   * A placed point that lands more than 3% off its target, or a band top
   * under the divider's limit, gets up to two corrections along the band's
   * own slope.
+  let redo = 0
   let off = 0
-  if const.fwant > 0 & redo = 0
+  if const.fwant > 0
     let off = abs(const.fmeas/const.fwant - 1) gt 0.03
     if const.phase = 2 & const.fmeas < const.flimit
       let off = 1
     end
   end
-  if const.fwant > 0 & const.tries < 2 & const.fmeas > 0 & redo = 0
+  if const.fwant > 0 & const.tries < 2 & const.fmeas > 0
     if off > 0
       let flo = const.maplo[const.band]*(1 + const.trim*(const.trimratio - 1))
       let fhi = const.maphi[const.band]/(1 + (1 - const.trim)*(const.trimratio - 1))
@@ -448,24 +514,30 @@ while const.going > 0
   end
   if redo = 0
     let const.tries = 0
-    let const.longer = 0
-    let const.slow = 0
 
     if const.phase = 1
       * ring map at code 4
       let const.flast = const.fmeas
       if const.step = 16
         let const.mapoff = const.fmeas
+        let const.mapokoff = const.ok
       else
         if const.step - 2*floor(const.step/2) = 0
           let const.maplo[const.band] = const.fmeas
+          let const.mapoklo[const.band] = const.ok
         else
           let const.maphi[const.band] = const.fmeas
+          let const.mapokhi[const.band] = const.ok
         end
       end
-      let const.mapfails = const.mapfails + (1 - const.ok)
       if const.swing < const.mapswing
         let const.mapswing = const.swing
+      end
+      if const.gate < 0
+        let const.gatelost = 1
+      end
+      if const.gate < const.mapgate
+        let const.mapgate = const.gate
       end
       let const.step = const.step + 1
       if const.step < 16
@@ -497,6 +569,7 @@ while const.going > 0
         let const.codeok[const.code] = const.ok
         let const.codetail[const.code] = const.itail
         let const.swingtop = const.swing
+        let const.gatetop = const.gate
         let const.ftopmeas = const.fmeas
         let const.topband = const.band
         let const.toptrim = const.trim
@@ -625,6 +698,149 @@ save v(ckp_div) i(vsense_p)
 ac lin 1 1.2e9 1.2e9
 let cin = imag(i(vsense_p)/v(ckp_div))/(2*pi*1.2e9)
 let const.cinff = real(cin)*1e15
+destroy all
+
+* Recovery from above the divider's range. The ring runs at its fastest
+* (band code 15, VCTRL at VDD) for the overdrive time, and then at the
+* point where the band search restarts (band code 0 at VREF_LO), with the
+* divider at the search code. recovery_ns is the time from that change to
+* the first window in which the divider is judged to divide, as at every
+* other point, and it must come well within the 200 REF cycles (4 us) that
+* the search waits before it counts. No figure is printed where the divider
+* has not recovered by recoverymax.
+let level = const.vsup
+alter vb2 dc = $&level
+alter vb1 dc = $&level
+alter vb0 dc = $&level
+alter vtrim dc = $&level
+alter vctrl dc = $&level
+let tstep = 1/(50*1.2e9*const.maphi[7])
+let tswitch = const.overdrive
+let tlimit = tswitch + const.recoverymax + 20e-9
+save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(fbi)
+stop when time > $&tswitch
+tran $&tstep $&tlimit 0 $&tstep
+
+* ring frequency and I edges over the overdrive's last 8 ring cycles
+let n = length(time)
+let vck = v(ckp) - v(ckn)
+let tt = time[1,n-1]
+let sck = vck gt 0
+let tend = time[n-1] - 3*tstep
+let rck = sck[1,n-1]*(1 - sck[0,n-2])*(tt gt 0.5*tswitch)*(tt lt tend)
+let nck = floor(mean(rck)*(n - 1) + 0.5)
+let fover = 0
+let niover = -1
+if nck > 9
+  let tdover = 0.5*tswitch
+  let edge = nck - 8
+  meas tran to1 when vck=0 rise=$&edge td=$&tdover
+  meas tran to2 when vck=0 rise=$&nck td=$&tdover
+  let fover = 8e-9/(to2 - to1)
+  let sdiv = (v(ip) - v(in)) gt 0
+  let niover = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*(tt ge to1)*(tt lt to2))*(n - 1) + 0.5)
+end
+let const.fover = fover
+echo "overdrive band 7 trim 1 vctrl $&level f_ghz $&fover i_count $&niover"
+
+delete all
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vtrim dc = 0
+let level = const.vreflo
+alter vctrl dc = $&level
+let tnext = tswitch + (2*const.nwin + 3)/const.maplo[0]*1e-9
+stop when time > $&tnext
+resume
+
+let nring = 2*const.nwin
+let nwin = const.nwin
+let recovery = -1
+let tin = 0
+let shift = 0
+let judging = 1
+while judging > 0
+  let n = length(time)
+  let tend = time[n-1] - 3*tstep
+  let vck = v(ckp) - v(ckn)
+  let tt = time[1,n-1]
+  let sck = vck gt 0
+  let rck = sck[1,n-1]*(1 - sck[0,n-2])*(tt gt tswitch)*(tt lt tend)
+  let nck = floor(mean(rck)*(n - 1) + 0.5)
+  let nfirst = 1 + 2*shift
+  let nlast = nfirst + nring
+  let more = nck le nlast
+  if more = 0
+    meas tran tw1 when vck=0 rise=$&nfirst td=$&tswitch
+    meas tran tw2 when vck=0 rise=$&nlast td=$&tswitch
+    let tin = (tw2 - tw1)/nring
+    let inside = (tt ge tw1)*(tt lt tw2)
+    let sdiv = (v(ip) - v(in)) gt 0
+    let ni = floor(mean(sdiv[1,n-1]*(1 - sdiv[0,n-2])*inside)*(n - 1) + 0.5)
+    let sdiv = (v(qp) - v(qn)) gt 0
+    let rq = sdiv[1,n-1]*(1 - sdiv[0,n-2])
+    let nq = floor(mean(rq*inside)*(n - 1) + 0.5)
+
+    * FBI, the MMD's clock, counted as CKI is at the other points
+    let sdiv = v(fbi) gt 0.5*const.vsup
+    let rf = sdiv[1,n-1]*(1 - sdiv[0,n-2])
+    let before = rf*(tt lt tw2)
+    let nf = 0
+    if mean(before) > 0
+      let tfl = vecmax(tt*before)
+      let nf = floor(mean(rf*(tt gt tfl - (2*nwin - 1)*tin)*(tt le tfl))*(n - 1) + 0.5)
+    end
+    if (ni eq nwin)*(nq eq nwin)*(nf eq nwin) > 0
+      let vid = v(ip) - v(in)
+      let vqd = v(qp) - v(qn)
+      meas tran ti1 when vid=0 rise=1 td=$&tw1
+      meas tran ti2 when vid=0 rise=$&nwin td=$&tw1
+      let more = mean(rq*(tt gt ti2)*(tt lt tend)) eq 0
+      if more = 0
+        let lags = vector(nwin)
+        let k = 0
+        while k < nwin
+          let edge = k + 1
+          meas tran tik when vid=0 rise=$&edge td=$&tw1
+          meas tran tqk when vqd=0 rise=1 td=$&tik
+          let lags[k] = (tqk - tik)/(2*tin)
+          let k = k + 1
+        end
+        let spread = vecmax(lags) - vecmin(lags)
+        let drift = abs((ti2 - ti1)/(2*tin) - (nwin - 1))
+        let lag = lags[0]
+        let good = (spread le const.holdtol)*(drift le 0.1)*(abs(lag - 0.25) le 1/12)
+        if good > 0
+          let recovery = 1e9*(tw1 - tswitch)
+          let judging = 0
+        end
+      end
+    end
+    if judging > 0 & more = 0
+      let shift = shift + 1
+    end
+  end
+  if more > 0
+    if time[n-1] > tlimit - 2*tstep
+      let judging = 0
+    else
+      let tnext = time[n-1] + 4e-9/const.maplo[0]
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+end
+delete all
+let const.recovery = recovery
+let fnow = 0
+if tin > 0
+  let fnow = 1e-9/tin
+end
+let points = length(time)
+echo "recovery band 0 trim 0 vctrl $&level f_ghz $&fnow shift $&shift recovery_ns $&recovery points $&points"
+destroy all
 
 * figures
 setplot const
@@ -654,8 +870,37 @@ let swing = const.swingtop
 let fbswing = const.fbswing
 let cinff = const.cinff
 let mapswing = const.mapswing
-let mapfails = const.mapfails
 let unreachable = const.unreachable
+
+* The band search walks the band codes up from 0 and counts FB at VREF_LO
+* and at VREF_HI of each, and only a code whose range holds the target can
+* pass. Below the targets a divider that miscounts free-runs, so its count
+* difference fails the slope test and the code is passed over, and above
+* them the walk has stopped or no code can bracket the target. A capacitor
+* band's two map points therefore count only where its range, bottom to top,
+* overlaps 0.796 to 1.2 GHz (N = 8 to 12 and the spread's bottom) widened by
+* spanmargin each way, which is three sigma of the ring's frequency over
+* IB_RING's mismatch. Band 7's top with the trim off counts where band code
+* 14 overlaps the same span. A band with a point that gave no frequency
+* counts.
+let spanlo = 0.796/(1 + const.spanmargin)
+let spanhi = 1.2*(1 + const.spanmargin)
+let mapfails = 0
+let mappoints = 0
+let b = 0
+while b < 8
+  let inspan = (const.maplo[b] le spanhi)*(const.maphi[b] ge spanlo)
+  if inspan > 0 | const.maplo[b] le 0 | const.maphi[b] le 0
+    let mapfails = mapfails + 2 - const.mapoklo[b] - const.mapokhi[b]
+    let mappoints = mappoints + 2
+  end
+  let b = b + 1
+end
+let inspan = (const.maplo[7] le spanhi)*(const.mapoff ge spanlo)
+if inspan > 0 | const.mapoff le 0
+  let mapfails = mapfails + 1 - const.mapokoff
+  let mappoints = mappoints + 1
+end
 echo "codes_dividing_at_top = $&codes"
 echo "clock_swing_mv = $&swing"
 echo "clock_swing_min_mv = $&mapswing"
@@ -666,5 +911,22 @@ echo "fallback_fhi_ghz = $&fbfhi"
 echo "fallback_tail_ua = $&fbtail"
 echo "fallback_clock_swing_mv = $&fbswing"
 echo "cin_ff = $&cinff"
+echo "search_code_points = $&mappoints"
+
+* GCKP is missing where the extracted netlist does not carry its label
+let gatetop = const.gatetop
+let gatemin = const.mapgate
+if gatetop ge 0
+  echo "gate_swing_mv = $&gatetop"
+end
+if const.gatelost = 0
+  echo "gate_swing_min_mv = $&gatemin"
+end
+let fover = const.fover
+echo "overdrive_ghz = $&fover"
+if const.recovery ge 0
+  let recovery = const.recovery
+  echo "recovery_ns = $&recovery"
+end
 .endc
 .end
