@@ -34,8 +34,11 @@ xoffg pg pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 xrn1 rn rn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xrn2 rp rn rsrc VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=23.2 as=24.65 pd=162.9 ps=173.1
 xrr rsrc VSS VSS sky130_fd_pr__res_generic_nd w=1 l={ring_rs_length}
-xrp3 rp rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrp4 rn rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* The PMOS pair and xpring are nine times the area of a 2.5/2 um unit at the same W/L,
+* because xrp3's offset reached IB_RING directly and was most of its mismatch.
+xrp3 rp rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrp4 rn rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * ring core start-up
 * rn sits only about 0.5 V up, so the sense device is as wide as xrn1 and the pull-up is two
@@ -51,8 +54,14 @@ xroffn rn PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 xroffs rstart PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias outputs
-xpring IB_RING rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=4 ad=1.45 as=2.175 pd=12.32 ps=16.74
-xnring IB_RING IB_RING VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The IB_RING diode is a stack of three L = 1 um devices, nine times the old 2/1 um area. It
+* follows the ring's L = 1 um tails far closer than a single L = 3 um diode, which read 23% high
+* at ff and 125 C. W = 6.28 takes back the upper devices' body effect, so the tails see 10.0 uA
+* at tt.
+xpring IB_RING rp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=30 nf=4 ad=4.35 as=6.525 pd=32.32 ps=46.74
+xnring1 IB_RING IB_RING rdiode1 VSS sky130_fd_pr__nfet_01v8 L=1 W=6.28 nf=1 ad=1.821 as=1.821 pd=13.14 ps=13.14
+xnring2 rdiode1 IB_RING rdiode2 VSS sky130_fd_pr__nfet_01v8 L=1 W=6.28 nf=1 ad=1.821 as=1.821 pd=13.14 ps=13.14
+xnring3 rdiode2 IB_RING VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=6.28 nf=1 ad=1.821 as=1.821 pd=13.14 ps=13.14
 xpdiv IB_DIV pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xndiv IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbuf IB_BUF pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
