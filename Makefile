@@ -139,6 +139,13 @@ crossings-div: venv
 quad-corners: venv
 	signoff sim $(CONFIG) quad --corner ss,ff -j $(JOBS) --out build/quad-corners
 
+# ring window figures over 30 mismatch samples at the slow and fast corners (not run in CI)
+# The locked window rows take no samples, so benches/ring_mismatch.toml repeats them with 30.
+# Each sample of the ring bench costs about 3.5 CPU minutes.
+.PHONY: ring-window-mismatch
+ring-window-mismatch: venv layout
+	signoff sim benches/ring_mismatch.toml ring --corner ff,ss -j $(JOBS) --out build/ring-window-mismatch
+
 # divider figures on the schematic against the extracted layout at tt, ss and ff (not run in CI)
 # The quad bench runs without its mismatch samples here. SCHEMATIC_RUNS may name the output folders
 # of earlier schematic runs of both benches; without it the schematic is simulated here too.
