@@ -188,22 +188,28 @@ corner of its rows on the extracted divider.
      - extracted, div bench, as above
    * - Quadrature error at 600 MHz, worst of 30 samples (deg)
      - at most 3
-     - 6.25 (missed)
-     - 5.89 (missed)
-     - 6.39 (missed)
-     - extracted, quad bench driven by the ring, seeds 1 to 30; tt on 26beadd, ss and ff ``make
-       quad-corners`` on 1bea21f
+     - 1.48 (rms 0.57)
+     - 2.00 (rms 0.73)
+     - 2.44 (rms 0.79)
+     - extracted, quad bench driven by the ring, seeds 1 to 30; tt on 808f7cc, ss and ff ``make
+       quad-corners`` on 46af60c
    * - Buffered duty cycle at 600 MHz, 30 samples (%)
      - 47.5 to 52.5
-     - 48.04 to 52.48
-     - 47.38 to 51.85 (missed)
-     - 48.84 to 53.41 (missed)
+     - 48.88 to 51.18
+     - 48.88 to 51.27
+     - 49.22 to 51.66
      - extracted, quad bench, as above
    * - Buffered I/Q skew at 600 MHz, worst of 30 samples, rising and falling (deg)
      - design target 3
-     - 6.50, 8.18
-     - 6.46, 7.04
-     - 6.48, 8.85
+     - 4.60, 3.24
+     - 3.97, 5.83
+     - 4.50, 4.99
+     - extracted, quad bench, as above
+   * - Swing at the latches' clock gates at 1.2 GHz, 30 samples (mV pp, one side)
+     - design target 450
+     - 574 to 616
+     - 537 to 641
+     - 495 to 542
      - extracted, quad bench, as above
    * - MMD periods that differ from the ratio applied, with ratios 6, 14 and 15 back to back
      - 0
@@ -302,8 +308,17 @@ The divider's search points are taken with code 4 at each capacitor band's botto
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
 ratio (1.050 at tt, 1.049 at ss). With the trim, band 7 reaches 1.249 GHz at VREF_HI at ss.
 
-The quadrature error misses with the ring's own drive, about 0.22 V pp a side, because offsets in the
-divider's clock devices turn into timing error at the slow clock crossing. In one sample the error
+The divider takes the ring's clock through an input stage of its own (a 12 um lvt pair on a 1 mA tail
+with 1.29 kOhm poly loads, 1.9 mW at tt), which drives the 11 um by 11 um coupling capacitors. The
+ring's 0.2 V pp a side reaches the latches' clock gates as 0.5 to 0.64 V, and the stage loads each
+ring output with 21.16 fF at 1.2 GHz (div bench, extracted, tt), against 18.93 fF for the bare
+divider (doc/design_notes/cmldiv-input-stage.rst). The 30 samples now meet the quadrature and duty
+rows at tt, ss and ff with the buffer of doc/design_notes/cml2cmos-duty-corners.rst. The buffered I/Q
+skew still reaches 4.6 deg at tt and 5.8 deg at ss, over its 3 deg design target, and most of it
+arises in the buffers.
+
+Before the stage, the quadrature error missed with the ring's own drive, about 0.22 V pp a side, because offsets in the
+divider's clock devices turned into timing error at the slow clock crossing. In one sample the error
 fell from 6.80 to 0.56 deg with the mismatch of the clock devices and the bias replica removed, while
 the ring's stages hardly matter, because the coupling capacitors remove the DC part of their offsets.
 Wider divider loads (bd8aa59) cut the load resistors' mismatch from about 1.7 to 0.7%, and the drawn
@@ -320,7 +335,11 @@ The specification's ranges also allow corners that pair devices and passives the
 locked corners do not. ``make crossings-ring`` runs the ring and bias benches at four of them, kept in
 benches/crossings.toml. With IB_RING from its own weak-inversion core (789f05f) the window rows are
 met at all four: ss_cold (+3.13%, 136.2 mV), ff_hot (+1.88%, 156.2 mV), ss devices with low R and C
-at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). The beta multiplier's
+at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). With the larger bias core
+and the divider's input stage they read +4.12% and 142.4 mV, +1.65% and 116.6 mV, +1.42% and
+159.1 mV, and +5.45% and 162.7 mV (the ring bench of benches/crossings.toml at each, tree of
+808f7cc). The bias bench at ff_high_rc stalls on the larger core and has no figures there
+(doc/design_notes/bias-ring-mismatch-bench-step.rst). The beta multiplier's
 current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0
 started at 0.810 GHz, above the 0.796 GHz that N = 8 needs at the spread's bottom. The new core runs
 13.03 uA there and within 1.1% of the beta multiplier at the locked corners
@@ -674,15 +693,12 @@ Open items
 
 signoff/pending lists every open item with its reason and best figure. These are still open:
 
-* The quadrature error misses with the ring's own drive, 6.25 deg at worst at tt on the extracted
-  divider against 3 (rms 2.81 deg, 26beadd; 9.47 and 4.72 deg on the schematic, whose random draws
-  differ). Of three sizing attempts the best, with clock devices and coupling capacitors of twice the
-  area, gave 4.97 deg with 66% more input capacitance on the ring. About twice the ring's swing at
-  the divider's input is needed and has not been tried yet
-  (doc/design_notes/cmldiv-quadrature-mismatch.rst). The duty rows hold at tt, 0.02 points inside the
-  upper limit, and miss at ss (47.38%) and ff (53.41%) in ``make quad-corners`` on 1bea21f.
 * ``make fallback-full`` has been run at tt only.
-* The window rows are judged without mismatch. Over 30 seeds at tt IB_RING spreads 5.96% (one sigma),
-  and at ff band code 0 starts at 0.781 GHz, 1.9% under the 0.796 GHz that N = 8 needs at the
-  spread's bottom. One sigma more IB_RING moves it up about 2.5%, so that margin is thin
-  (doc/design_notes/bias-ring-core.rst).
+* The ring's window does not hold three sigma of mismatch at ff. The bias core's PMOS pair and mirror
+  and IB_RING's diode now have nine times their area, which cuts IB_RING's sigma as the ring sees it
+  from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst). Over 30 samples at ff band code 0
+  starts at 0.7845 GHz on average with a sigma of 0.0098 GHz, 1.17 sigma under the 0.796 GHz that
+  N = 8 needs at the spread's bottom, and 3 samples miss both window rows (``make
+  ring-window-mismatch`` at ff on e024b7a, before the divider's input stage). Band code 0 must start
+  about 2% lower at ff, a change to the ring's band plan. The 30 samples at ss have not run
+  (doc/design_notes/ring-window-mismatch.rst).

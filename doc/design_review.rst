@@ -301,24 +301,28 @@ built yet name the work that takes them up, and their figures stay on the pendin
      - A linear CML input stage inside cmldiv gives at least 0.45 V pp a side at the clock gates at
        1.2 GHz at every corner, with NG pairs of about four times the area. Design target 2 deg worst of
        30 at tt, ss and ff.
-     - Not built yet. The quadrature and duty work covers it with quad_error at tt (30 samples),
-       ``make quad-corners`` at ss and ff and the clock swing printed by the quad and div benches.
-       quad_error and quad_mismatch_corners stay pending until then.
+     - quad_error at tt over 30 samples on the extracted divider, ``make quad-corners`` at ss and ff
+       (2.00 and 2.44 deg worst, rms 0.73 and 0.79 deg, tree of 46af60c), and gate_swing_mv printed by
+       the quad and div benches (495 to 641 mV pp a side over those samples). The 2 deg design target
+       is missed by one ff sample (doc/design_notes/cmldiv-input-stage.rst).
    * - R31
      - serious
      - At ss, 1.89 V, -40 C the div bench judges the I/Q lag from about 7 ns while the divider takes
        10 to 12 ns to reach quadrature, so it reports a one-point NG range and 5 search-code failures.
      - The div bench judges a point only after its lag is steady over a window, with a time-out that
        fails.
-     - Not built yet. The quadrature and duty work adds the div bench at ss, 1.89 V, -40 C as a project
-       row.
+     - The project rows div_low_slow_cold, div_high_slow_cold and div_search_code_slow_cold (div bench
+       at ss, 1.89 V, -40 C on the extracted divider), which read 1.279 to 1.279 GHz and 5 failures
+       on the earlier bench (doc/design_notes/cmldiv-div-bench-settling.rst).
    * - R32
      - moderate
      - The search-code row counts every band code at VREF_HI. At ss, 1.89 V, -40 C band code 15 reaches
        1.59 to 1.66 GHz, above the divider's range, where it miscounts.
      - The row covers only the band codes and voltages that the calibration can visit for N = 8 to 12,
        and the div bench adds a case in which the ring runs above the divider's range and comes back.
-     - Not built yet. The quadrature and duty work covers it with the div bench's rows.
+     - div_search_code, now on the bands the search can visit (doc/design_notes/cmldiv-div-bench-search-span.rst),
+       and the project row div_recovery (the ring at band code 15 and VCTRL at VDD, then band code 0
+       at VREF_LO: the divider must divide again within 400 ns) at every corner.
    * - R33
      - serious
      - With VHI held high in lock the sequencer restarts every 2.26 ms for ever, with CAL_FAIL and LOL
@@ -387,39 +391,46 @@ built yet name the work that takes them up, and their figures stay on the pendin
        the 0.796 GHz that N = 8 needs, with IB_RING spreading 5.96% one sigma.
      - The band plan keeps its window margin over IB_RING's mismatch, run over 30 samples at ss and ff
        by a make target.
-     - Not built yet. The quadrature and duty work covers it together with R44.
+     - ``make ring-window-mismatch`` (benches/ring_mismatch.toml). It was run at ff only, where 3 of
+       30 samples miss, so ring_window_mismatch stays pending (doc/design_notes/ring-window-mismatch.rst).
    * - R41
      - serious
      - A separate clock buffer large enough for the swing slows the ring 4.8 to 5.6%, so band code 15
        at ss falls under 1.2 GHz.
      - The divider's input stage loads the ring by at most 25 fF a side at 1.2 GHz, Miller included,
        and the ring rows are run again with the new load.
-     - Not built yet. The quadrature and duty work covers it with the ring bench's rows on the redrawn
-       divider and the div bench's input probe.
+     - The ring bench's rows with the redrawn divider as its load, and the div bench's cin_ff
+       (21.16 fF at tt on the extracted divider, against 18.93 fF before the stage). The stage
+       took band code 15's top at ss from 1.253 to 1.240 GHz on the schematic
+       (doc/design_notes/cmldiv-input-stage.rst).
    * - R42
      - serious
      - A separate buffer block would change what drives the divider in the specification's divider row,
        and would stay a schematic with estimated wiring.
      - The clock amplifier is the divider's own input stage, drawn and extracted with cmldiv, and both
        layout faults are made again on the new layout.
-     - Not built yet. The quadrature and duty work covers it with the div rows on the extracted divider
-       and the divider's own configuration.
+     - The div rows on the extracted divider, signoff/cmldiv.toml, and the faults ng_tail_contact
+       and ng_diode, both made again on the new layout script
+       (doc/design_notes/cmldiv-layout-input-stage.rst).
    * - R43
      - serious
      - The duty misses at ss (47.38%) and ff (53.41%) come from load and buffer mismatch on top of a
        systematic shift (49.25% at ss, 50.87% at ff).
      - Centre the shift over corners and cut the load and buffer mismatch. Design target 50 +/- 1.5% in
        30 samples at tt, ss and ff.
-     - Not built yet. The quadrature and duty work covers it with the duty rows at tt and
-       ``make quad-corners``. quad_mismatch_corners stays pending until then.
+     - duty_low and duty_high at tt, and ``make quad-corners`` at ss and ff (48.88 to 51.27% and
+       49.22 to 51.66%, tree of 46af60c). The buffer's threshold now follows its own replica, which
+       brings the no-mismatch duty to 50.0% at tt and ss and 50.5% at ff
+       (doc/design_notes/cml2cmos-duty-corners.rst).
    * - R44
      - serious
      - At ff band code 0 clears N = 8's need by 1.9% and one sigma of IB_RING moves it 2.5%, so about
        22% of ff dies could not calibrate N = 8, and about 10% at ss for N = 12.
      - Cut IB_RING's mismatch at its source and hold three sigma of window margin at both ends, run
        over 30 samples at ss and ff.
-     - Not built yet. The quadrature and duty work covers it with the recorded window run over
-       mismatch.
+     - The bias core's PMOS pair and mirror and IB_RING's diode have nine times their area, which
+       cuts IB_RING's sigma as the ring sees it from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst).
+       Three sigma is not held at ff, where the band plan must move (ring_window_mismatch, pending).
    * - R45
      - moderate
      - A comparison over several loop time constants at both signs at every corner costs about as much

@@ -293,3 +293,40 @@ edges (sample 10). The CML outputs of sample 10 are only 1.59 deg from
 quadrature, so most of that skew arises after them, in the buffers. The new devices shift the
 kit's random draws, so these samples are not those of the earlier runs. The
 drawn divider has not been run with the stage.
+
+On the drawn divider
+--------------------
+
+Attempt 6 was drawn again with its input stage (see the note on the input
+stage's layout) and run on the extracted divider with the buffer whose
+threshold follows its own replica (see the note on the duty over corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (run)
+     - Quadrature error, worst (sample), RMS, samples over 2 deg
+     - Duty, lowest and highest (%)
+     - Skew, rising and falling, worst (deg)
+     - Gate swing (mV pp a side)
+   * - tt (``signoff sim signoff/biequad.toml quad --corner tt -j 3``, 808f7cc)
+     - 1.48 (27), 0.57, 0
+     - 48.88, 51.18
+     - 4.60, 3.24
+     - 574 to 616
+   * - ss (``make quad-corners``, 46af60c)
+     - 2.00, 0.73, 0
+     - 48.88, 51.27
+     - 3.97, 5.83
+     - 537 to 641
+   * - ff (``make quad-corners``, 46af60c)
+     - 2.44, 0.79, 1
+     - 49.22, 51.66
+     - 4.50, 4.99
+     - 495 to 542
+
+Every sample meets the 3 deg limit and the duty limits at all three corners.
+The 2 deg design target is missed by one sample at ff, and the duty's
+51.5% design target by 0.16 points at ff. The skew is over its 3 deg design
+target at every corner. The same 30 samples at tt on 543feb6's tree, with
+the earlier buffer, gave 2.14 deg at worst (rms 0.69) and 48.46 to 51.37%.

@@ -36,8 +36,8 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 | Band codes' overlap inside the preset window (%) | at least 0.5 | 3.57 | 1.17 | 6.30 | ring, as above |
 | Lock voltage inside the preset window (mV) | at least 60 | 165.9 | 163.8 | 132.8 | ring, as above |
 | Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6017 to 1.4531 | 0.5992 to 1.3240 | 0.7151 to 1.4565 | extracted, div (ring-driven), `make layout-compare` on 1bea21f |
-| Quadrature error, 30 samples (deg) | at most 3 | 6.25 (missed) | 5.89 (missed) | 6.39 (missed) | extracted, quad (ring-driven), tt 26beadd, ss and ff `make quad-corners` on 1bea21f |
-| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 48.04 to 52.48 | 47.38 to 51.85 (missed) | 48.84 to 53.41 (missed) | extracted, quad, as above |
+| Quadrature error, 30 samples (deg) | at most 3 | 1.48 | 2.00 | 2.44 | extracted, quad (ring-driven), tt on 808f7cc, ss and ff `make quad-corners` on 46af60c |
+| Buffered duty, 30 samples (%) | 47.5 to 52.5 | 48.88 to 51.18 | 48.88 to 51.27 | 49.22 to 51.66 | extracted, quad, as above |
 | MMD ratio errors | 0 | 0 | 0 | 0 | schematic, mmd, 72f0dcf |
 | Bandwidth (MHz) | 0.75 to 1.25 | 0.841 to 0.912 | 0.822 to 0.853 | 0.906 to 0.992 | model on the extracted divider, 1bea21f |
 | Phase margin (deg) | at least 55 | 61.4 | 61.0 | 60.3 | model, 1bea21f |
@@ -54,10 +54,13 @@ With the coarse trim the sixteen band codes overlap inside the preset window at 
 calibration finds a band code for every N from 8 to 12 at every corner, and the loop locks at all
 three. IB_RING has its own weak-inversion core, so the window rows also hold at the crossing corners
 of the specification's ranges, including ss devices with low R and C (+1.39%, 110.3 mV,
-`make crossings-ring` on 789f05f). The quadrature error misses with the ring's
-own drive of about 0.22 V pp a side, because offsets in the divider's clock devices turn into timing
-error. With wider divider loads the duty rows hold at tt, and miss at ss (47.38%) and ff (53.41%) in
-`make quad-corners` on the extracted divider. signoff/pending lists these and every other open item with its best figure. The
+`make crossings-ring` on 789f05f). The divider has its own clock input stage, a differential pair
+that raises the ring's 0.2 V pp a side to 0.5 to 0.64 V at the latches' clock gates, so the offsets of
+its clock and NG pairs cost several times less time, and the quadrature error and the buffered duty
+now hold over 30 mismatch samples at tt, ss and ff on the extracted divider. The buffer's threshold
+follows a replica of its own input inverter, which centres the duty over corners. The ring's window
+does not yet hold three sigma of IB_RING's mismatch at ff (3 of 30 samples miss, `make
+ring-window-mismatch`). signoff/pending lists this and every other open item with its best figure. The
 whole transistor loop (`make loop-full`) with the trim locked at tt in 2.03 us at 9.341 mW and at ff
 in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
 
@@ -103,6 +106,7 @@ Longer runs are make targets whose results are recorded in doc/design_notes, fai
 | `make fallback-full CORNER=tt` | the same at code 0 |
 | `make crossings` | the block benches at the crossing corners of the specification, section 14 |
 | `make quad-corners` | the quad bench's 30 mismatch samples at ss and ff |
+| `make ring-window-mismatch` | the ring's window rows over 30 mismatch samples at ff and ss (benches/ring_mismatch.toml) |
 | `make layout-compare` | the divider's figures on the schematic against the extracted layout at tt, ss and ff |
 | `make layout-plot` | the picture of the drawn divider, doc/plots/cmldiv_layout.png |
 | `make lock-plot`, `make phase-noise-plot` | the loop's settling run and the phase-noise plot at tt |
