@@ -93,7 +93,10 @@ cwckq ckq 0 100f
 * .ic clamps fails dynamic gmin stepping, source stepping and then the
 * default transient operating point, which ran past the bench's 25 minutes.
 * Stepped gmin and source ramps of 50 steps reach it in under a minute.
-.option itl1=1000 gminsteps=50 srcsteps=50
+* With the divider's input stage at ss both ramps of 50 steps fail, and the
+* fallback transient operating point drops the .ic clamps (VCTRL starts at
+* 0), so the ramps take 200 steps.
+.option itl1=1000 gminsteps=200 srcsteps=200
 .control
 set num_threads=1
 

@@ -1,0 +1,15 @@
+Loop: the cycles run's operating point with the divider's input stage
+=====================================================================
+
+With the divider's input stage in the tree, the CI run on commit 539f3da failed the loop bench at
+ss: ``loop_split: a REF edge after the release has no FB partner``. The cycles run had started with
+VCTRL at 2.7 mV and both ring outputs at 1.529 V, not at its preset (0.8956 V) and kick
+(1.1 and 0.9 V). Under the .ic clamps the stepped gmin ramp and the source ramp of 50 steps both
+failed at ss, and the transient operating point that ngspice falls back to ignored the clamps. The
+ring then ran with a 6 mV swing near 2 GHz, which the input stage still amplified enough to clock
+the divider, so FB ran at about 83 MHz and its edges could not be paired with REF's.
+
+Ramps of 200 steps reach the operating point with the clamps held. The deck's operating point alone
+(the CI run's own cycles deck at ss, under its .spiceinit, stopped after one time step) gave VCTRL
+0.0027 V with 50 steps and 0.8956 V with 200 steps. A first time step that ignores the clamps was
+also tried with ``noopiter``, which did not help.
