@@ -59,3 +59,18 @@ benches now stops at its placed end, which took 151 s of CPU off the loop bench 
 SIGNOFF OPEN for biequad, with quad_error the only open item, and SIGNOFF PASS for cmldiv, in 2,047 s
 of wall time and 9,765 s of CPU. That is 765 s over the 150-minute aim, against 11,106 s for the
 previous CI run without the flow. Cutting the rest is still open.
+
+The divider's input stage and the div bench's settling judge
+-------------------------------------------------------------
+
+The CI run on commit 539f3da (fresh clone, empty HOME) took 3,391 s of wall time and 17,886 s of CPU,
+almost twice the aim, and failed the loop bench at ss (see the note on the cycles run's operating
+point). From the run folders' file times, one process a run, the largest shares were the quad bench's
+30 samples at tt (2,985 s, against about 1,900 s before), the loop bench (2,683 s for three corners,
+the broken ss run included), the div bench (2,461 s for five runs, about 490 s a run against 205 s),
+the NG diode fault's three div runs (1,701 s, every failing point now running to the settling
+judge's time-out), the model bench (1,299 s) and the pump mirror fault (1,194 s). These are wall
+times of runs that shared eight cores, so they overstate each run's own CPU. At this CPU time the
+run would not land within 120 minutes on two cores. Cutting it is open: a failing point that never
+toggles at half the ring's rate need not wait for the full time-out, and the NG diode fault can be
+aimed at a shorter run.
