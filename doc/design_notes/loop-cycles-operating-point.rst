@@ -13,3 +13,8 @@ Ramps of 200 steps reach the operating point with the clamps held. The deck's op
 (the CI run's own cycles deck at ss, under its .spiceinit, stopped after one time step) gave VCTRL
 0.0027 V with 50 steps and 0.8956 V with 200 steps. A first time step that ignores the clamps was
 also tried with ``noopiter``, which did not help.
+
+With the ramps of 200 steps (``signoff sim signoff/biequad.toml loop --corner ss,tt,ff -j 3`` on
+52ef7b2's tree) the loop locks at all three corners, with model_error_pct 6.6 at ss, 5.5 at tt and
+2.9 at ff, and 11.333, 11.114 and 11.864 mW. The cycles run at ss starts from VCTRL 0.8956 V and
+counts every FB period right. The full CI run has not been repeated on this commit.
