@@ -362,6 +362,7 @@ while const.going > 0
         * still moves over the window. GCKP exists only where the layout
         * labels it, and a failed measure keeps the value set before it.
         let gatesum = 0
+        let gateok = 1
         let cycle = 0
         while cycle < nring
           let edge = nfirst + cycle
@@ -373,9 +374,10 @@ while const.going > 0
           meas tran gatehi max v(xdiv.gckp) from=$&tc1 to=$&tc2
           meas tran gatelo min v(xdiv.gckp) from=$&tc1 to=$&tc2
           let gatesum = gatesum + (gatehi - gatelo)
+          let gateok = gateok*(gatehi gt -1e8)*(gatelo lt 1e8)
           let cycle = cycle + 1
         end
-        if gatehi > -1e8 & gatelo < 1e8
+        if gateok > 0
           let gate = 1000*gatesum/nring
         end
       end
