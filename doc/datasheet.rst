@@ -280,10 +280,10 @@ corner of its rows on the extracted divider.
      - loop bench, as above
    * - Supply power, N = 12, NG mode, spread on (mW)
      - at most 25
-     - 9.238
-     - 9.416
-     - 9.952
-     - loop bench's transistor cycles, as above
+     - 11.114
+     - 11.333
+     - 11.864
+     - loop bench's transistor cycles with the divider's input stage (about 1.9 mW of it), 52ef7b2
    * - Fallback loop locked, N = 12, code 0
      - 1
      - 1
