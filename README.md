@@ -44,7 +44,7 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 | Jitter, an estimate (ps rms) | at most 50 | 42.5 | 39.9 | 48.3 | model, 1bea21f |
 | Spread depth (%) | 0.45 to 0.50 | 0.480 to 0.488 | 0.481 to 0.487 | 0.479 to 0.489 | model, 1bea21f |
 | Lock in NG mode | locked | locked | locked | locked | loop (two-run split), extracted, tree of d70e6f3 with the next commit's operating-point options |
-| Model against transistor cycles (%) | at most 20 | 4.5 | 6.0 | 2.4 | loop, as above |
+| Model against transistor cycles (%) | at most 20 | 5.5 | 6.6 | 2.9 | loop, with the divider's input stage, 52ef7b2 |
 | Power in NG mode, N = 12, spread on (mW) | at most 25 | 11.114 | 11.333 | 11.864 | loop, with the divider's input stage, 52ef7b2 |
 | Lock in fallback | locked | locked | | | fallback (two-run split), extracted, as above |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, c4ef1cb |
