@@ -53,6 +53,11 @@ xroffp rp pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 xroffn rn PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xroffs rstart PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* The switch holds rsrc at VSS on the power-down edge. Without it xrn2's gate pulls rsrc about
+* 130 mV under VSS, and ngspice stalls as the diffusion resistor's junction comes back through
+* 0.1 V forward, where the kit diode's sidewall charge has a step.
+xroffr rsrc PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * bias outputs
 * The IB_RING diode is a stack of three L = 1 um devices, nine times the old 2/1 um area. It
 * follows the ring's L = 1 um tails far closer than a single L = 3 um diode, which read 23% high
