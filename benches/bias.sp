@@ -70,9 +70,7 @@ alter vpd dc = 0
 * start-up from all-zero state, then from power-down
 * With trap the test sources' currents alternate by about 1% from step to step once the
 * ring core has settled, so every reading is a mean over the last 0.9 us of its phase.
-* The 5 ns step limit is needed at ff: without it the step control stalls on the power-down
-* edge once the ring core's PMOS devices are large.
-tran 20n 45u 0 5n uic
+tran 20n 45u uic
 meas tran ramp_iref avg i(vtcp) from=19u to=19.9u > meas.log
 meas tran ramp_iring avg i(vtring) from=19u to=19.9u > meas.log
 meas tran ramp_idiv avg i(vtdiv) from=19u to=19.9u > meas.log
