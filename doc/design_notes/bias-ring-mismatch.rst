@@ -74,7 +74,8 @@ ff          9.735   9.827   0.1658    0.1653    50.0       50.0       1.9e-5    
 =========== ======= ======= ========= ========= ========== ========== ========= =========
 
 The bias bench at ff did not finish on the new devices until its transient got a step limit
-(bias-ring-mismatch-bench-step.rst).
+(bias-ring-mismatch-bench-step.rst). A power-down switch on the ring core's source node has since
+taken the limit's place (bias-ring-power-down-edge.rst).
 
 At the crossings of the specified ranges the stack does not follow the tails as closely as the old
 diode did, and IB_RING moves with temperature by up to 7% more than before.
@@ -86,11 +87,12 @@ Corner      before  after
 ss_cold     8.41    7.81
 ff_hot      12.07   12.56
 ss_low_rc   13.03   12.99
-ff_high_rc  7.93    no result
+ff_high_rc  7.93    7.94
 =========== ======= =======
 
-At ff_high_rc the bias bench still does not finish within its 5 minutes, with the step limit too
-(bias-ring-mismatch-bench-step.rst).
+At ff_high_rc the bias bench stalled on the power-down edge, with the step limit too, until the
+ring core's source node got its power-down switch. Its 7.94 uA is from the tree of 9688008
+(bias-ring-power-down-edge.rst).
 
 With the PMOS devices changed and the old 2/1 um diode (scratch copy), IB_RING read 8.26 uA at
 ss_cold and 11.72 uA at ff_hot, 2 to 3% under the old values at every corner, and 2.71% one sigma
