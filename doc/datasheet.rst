@@ -15,8 +15,8 @@ band step. Because the control part of the tail grows with the fixed part, the g
 window rises by only 3.1 to 4.3%. The sixteen settings interleave in frequency and are numbered by
 a 4-bit band code, 2 x capacitor band + TRIM, from 0 (slowest) to 15 (fastest). For example, band
 code 9 is capacitor band 4 with the trim on. Between VREF_LO + 60 mV and VREF_HI - 60 mV code 0 runs
-0.637 to 0.700 GHz and code 15 runs 1.359 to 1.478 GHz at tt. The trim adds 0.33 mW at tt (ring
-bench, ecd6eec).
+0.613 to 0.675 GHz and code 15 runs 1.365 to 1.485 GHz at tt, and the trim adds 0.335 mW there
+(ring bench, c315616).
 
 Every figure below names its source: schematic (transistor netlists with junction areas and estimated
 wire loads, simulated in ngspice 45 with the kit's models), extracted (the same, with the divider's
@@ -110,51 +110,51 @@ corner of its rows on the extracted divider.
      - Source and run
    * - Ring, lowest frequency, capacitor bands (GHz)
      - at most 0.8
-     - 0.599
-     - 0.508
-     - 0.719
-     - ring bench with the extracted divider as its load, CI run of d70e6f3
+     - 0.577
+     - 0.488
+     - 0.697
+     - ring bench with the extracted divider as its load, c315616
    * - Ring, highest frequency, capacitor bands (GHz)
      - at least 1.2
-     - 1.472
-     - 1.238
-     - 1.765
+     - 1.488
+     - 1.254
+     - 1.783
      - ring bench, as above
    * - Ring, worst band overlap, capacitor bands (%)
      - at least 10
-     - 52.18
-     - 33.66
-     - 63.50
+     - 37.84
+     - 15.26
+     - 51.52
      - ring bench, as above
    * - Ring, overlap of adjacent band codes' inner window ranges (%)
      - at least 0.5
-     - 3.57
-     - 1.17
-     - 6.30
+     - 3.61
+     - 1.22
+     - 4.71
      - ring bench, as above
    * - Ring, lock voltage inside the preset window (mV)
      - at least 60
-     - 165.9
-     - 163.8
-     - 132.8
+     - 160.2
+     - 136.8
+     - 195.8
      - ring bench, as above
    * - Ring, gain spread over VREF_MID plus or minus 0.25 V (%)
      - design target 5
-     - 4.35
-     - 4.65
-     - 6.03
+     - 4.53
+     - 3.56
+     - 6.01
      - ring bench, as above
    * - Ring swing at CKP and CKN with the divider attached (mV pp, one side)
      - printed only
-     - 196.5
-     - 208.0
-     - 180.2
+     - 198.1
+     - 210.5
+     - 181.8
      - ring bench, as above
    * - Ring sensitivity to IB_RING (MHz per uA) and bias filter corner (kHz)
      - printed only
-     - 46.1, 12.1
-     - 37.6, 10.5
-     - 52.8, 14.0
+     - 48.1, 12.1
+     - 39.2, 10.5
+     - 56.1, 13.9
      - ring bench, as above
    * - Divider range in NG mode at the searched code 4 (GHz)
      - 0.8 to 1.25
@@ -299,10 +299,10 @@ corner of its rows on the extracted divider.
 
 The first three ring rows judge the eight capacitor bands with the trim off. The window rows judge all
 sixteen band codes between VREF_LO + 60 mV and VREF_HI - 60 mV, and with the trim every code starts
-and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.17% between a band and
-its trim code. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
+and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.21% between a trim code and
+the band above it. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
 the model rows are met at tt, ss and ff, and the loop locks at all three. The gain spread at ff
-(6.03%) is over its design target of 5%.
+(6.01%) is over its design target of 5%.
 
 The divider's search points are taken with code 4 at each capacitor band's bottom (VREF_LO, trim off)
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
