@@ -304,6 +304,14 @@ the band above it. The calibration therefore finds a band code for every N from 
 the model rows are met at tt, ss and ff, and the loop locks at all three. The gain spread at ff
 (6.01%) is over its design target of 5%.
 
+The window holds over the kit's mismatch too. Over 30 samples band code 0 starts at 0.7576 GHz on
+average at ff with a sigma of 0.0096 GHz, 4.00 sigma under 0.796 GHz, and band code 15 ends at
+1.2555 GHz at ss with a sigma of 0.0093 GHz, 5.97 sigma over 1.2 GHz. Every sample meets both window
+rows, with 0.863% and 97.9 mV at worst at ss (``make ring-window-mismatch`` on c315616,
+doc/design_notes/ring-window-mismatch.rst). Band 0 carries a larger capacitor for this, so under
+0.796 GHz at ss band codes 1 and 2 leave a gap of about 1.7% that the loop never needs, and the
+capacitor bands' overlap at ss reads 10.16% at worst over the samples.
+
 The divider's search points are taken with code 4 at each capacitor band's bottom (VREF_LO, trim off)
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
 ratio (1.050 at tt, 1.049 at ss). With the trim, band 7 reaches 1.249 GHz at VREF_HI at ss.
@@ -694,11 +702,3 @@ Open items
 signoff/pending lists every open item with its reason and best figure. These are still open:
 
 * ``make fallback-full`` has been run at tt only.
-* The ring's window does not hold three sigma of mismatch at ff. The bias core's PMOS pair and mirror
-  and IB_RING's diode now have nine times their area, which cuts IB_RING's sigma as the ring sees it
-  from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst). Over 30 samples at ff band code 0
-  starts at 0.7845 GHz on average with a sigma of 0.0098 GHz, 1.17 sigma under the 0.796 GHz that
-  N = 8 needs at the spread's bottom, and 3 samples miss both window rows (``make
-  ring-window-mismatch`` at ff on e024b7a, before the divider's input stage). Band code 0 must start
-  about 2% lower at ff, a change to the ring's band plan. The 30 samples at ss have not run
-  (doc/design_notes/ring-window-mismatch.rst).

@@ -3,51 +3,103 @@ Ring: window figures over mismatch
 
 The band search needs band code 0 to start at or below 0.796 GHz (N = 8 at the bottom of the
 spread) and band code 15 to end at or above 1.2 GHz (N = 12), both taken 60 mV inside the
-calibration window. The nominal ring clears the first at ff and the second at ss by only a few
-percent, and the locked window rows (window_overlap, window_margin) take no mismatch samples, so
-``signoff sim --samples`` leaves them nominal. ``make ring-window-mismatch`` therefore runs the
+calibration window. The locked window rows (window_overlap, window_margin) take no mismatch samples,
+so ``signoff sim --samples`` leaves them nominal. ``make ring-window-mismatch`` therefore runs the
 ring bench through its own configuration, ``benches/ring_mismatch.toml``, which includes the locked
 limits and repeats the two window rows with 30 samples (seeds 1 to 30). It runs ff first, and each
-corner also gets its nominal run, so the target costs 62 ring runs.
+corner also gets its nominal run, so the target costs 62 ring runs, about 4 CPU hours.
 
-The ring bench takes about 3.5 minutes of CPU a run (209 s at ss and 211 s at ff on f3a0722). The
-ff half of the target (31 runs) took 6385 s of CPU and 56 minutes on two cores, so the whole target
-takes about two hours.
+Band plan
+---------
+
+On the earlier tree (e024b7a) band code 0 started 1.17 sigma under 0.796 GHz at ff, and 3 of 30
+samples missed both rows. The band plan now holds three sigma at both ends with three changes to the
+ring, none of which moves K/f or the ring's power.
+
+=========================== ============================== ==========================================
+Device                      Before                         After
+=========================== ============================== ==========================================
+Xcap_0p, Xcap_0n            73.3 fF (W = L = 5.90)         94.9 fF (W = L = 6.74)
+Xsw_0p, Xsw_0n              W = 10.3, nf = 1               W = 13.3, nf = 2 around one drain
+Xsw_1p, Xsw_1n              W = 9.3, nf = 1                W = 9.3, nf = 2 around one drain
+Xdummy_1p to Xdummy_2n      25.2 fF (W = L = 3.4)          21.1 fF (W = L = 3.10)
+=========================== ============================== ==========================================
+
+Only band 0 carries capacitor 0, so the larger capacitor lowers band codes 0 and 1 alone, by 2.7%
+at ff, and widens the step from band 0 to band 1 from 1.10 to 1.14. Its switch keeps 0.14 um per
+fF. The wider switch slowed every faster band through its drain junction, and the two-finger
+switches and the smaller dummies, which now equal the divider's input load at tt, bring that back
+and add about 1.5% at band code 15 (ring-band-switch-junction.rst). The wider step lies under
+0.796 GHz at tt and ss, where the band search never goes, and at ff the codes there still overlap
+by 4.7%.
+
+The ring's K/f at VREF_MID is unchanged to within 0.001 per volt in every band at tt, ss and ff
+(0.229 to 0.207 per volt from band 0 to band 7 at tt, 0.177 to 0.159 at ss, 0.276 to 0.252 at ff),
+and so are the ring's power (3.600, 3.570 and 3.789 mW in band 4) and the trim's (0.335, 0.324 and
+0.365 mW).
 
 Results
 -------
 
-At ff all 30 samples ran, on the tree of e024b7a with the bias block of bias-ring-mismatch.rst
-(``signoff sim benches/ring_mismatch.toml ring --corner ff -j 2``). At ss no samples have run yet,
-because the 30 samples at ff took the time there was. The ss column is the nominal ring bench
-(``signoff sim signoff/biequad.toml ring --corner ss``, same tree).
+Both corners ran on c315616 (``signoff sim benches/ring_mismatch.toml ring --corner ss -j 4`` and
+the same at ff). Every one of the 60 samples meets window_overlap_mismatch and
+window_margin_mismatch, and both ends hold four sigma or more.
 
-=================================== ============== ============== ==============
-Figure                              ff, nominal    ff, 30 samples ss, nominal
-=================================== ============== ============== ==============
-window_overlap, worst (%)           6.20           -0.82          1.20
-window_margin, worst (mV)           117.3          31.0           151.2
-band code 0 bottom, mean (GHz)      0.7827         0.7845
-band code 0 bottom, sigma (GHz)                    0.0098 (1.25%)
-margin at the bottom (sigma)                       1.17
-band code 15 top (GHz)              1.7741         1.7764         1.2358
-=================================== ============== ============== ==============
+=================================== ============== ============== ============== ==============
+Figure                              ss, nominal    ss, 30 samples ff, nominal    ff, 30 samples
+=================================== ============== ============== ============== ==============
+window_overlap, worst (%)           1.215          0.863          4.712          4.082
+window_margin, worst (mV)           136.8          97.9           195.8          138.6
+band code 0 bottom, mean (GHz)      0.5088         0.5099         0.7558         0.7576
+band code 0 bottom, sigma (GHz)                    0.0049 (0.97%)                0.0096 (1.27%)
+margin at the bottom (sigma)                                                     4.00
+band code 15 top, mean (GHz)        1.2538         1.2555         1.7869         1.7894
+band code 15 top, sigma (GHz)                      0.0093 (0.74%)                0.0162 (0.90%)
+margin at the top (sigma)                          5.97
+samples that miss a row                            none                          none
+=================================== ============== ============== ============== ==============
 
-Three ff samples miss both rows (13, 17 and 30). Their band code 0 starts at 0.8025, 0.7964 and
-0.7979 GHz, above the 0.796 GHz of the spread's bottom, so window_margin reads 31.0, 58.3 and 51.2
-mV and window_overlap -0.82, -0.05 and -0.24%. The margin row follows the bottom: every sample
-whose code 0 starts under 0.794 GHz keeps more than 60 mV. At 1.17 sigma about one die in eight
-would miss N = 8 at ff, against about one in five before the bias change (design review, R44).
-Three sigma at the bottom needs band code 0 to start near 0.767 GHz at ff, about 2% under where it
-starts now, which is a change of the band plan and not of the bias block.
+At ss the worst window overlap is 0.863% (sample 30) and every sample's chain runs from band code 7
+to 14 or 15 with at least that much overlap at every step. Under 0.796 GHz the ss codes are not
+continuous any more: the wider band step leaves a gap of 1.2 to 2.0% between band codes 1 and 2 near
+0.58 GHz in every sample (1.65% nominal), far below any frequency the loop asks for. The capacitor bands' own
+overlap over the pump's range (ring_overlap, judged without mismatch) fell at ss from 34.4 to 15.3%,
+and over the 30 ss samples it reads 14.7% on average with a sigma of 2.1 points and 10.16% at worst
+(sample 30), against the row's 10%.
 
-The bias change raised IB_RING at ff by 0.95% (bias-ring-mismatch.rst), which moved band code 0's
-nominal bottom from 0.7790 GHz (ring bench on f3a0722) to 0.7827 GHz.
-
-At ss band code 15 ends at 1.2358 GHz nominal (1.2381 GHz on f3a0722), 2.98% above 1.2 GHz. If its
-spread at ss matched the 0.89% of its top at ff, that would be 3.3 sigma, but this is not a
-measurement, and the 30 ss samples must still be run.
+At ff band code 0 starts at 0.7576 GHz on average, 4.00 sigma under 0.796 GHz, and at 0.7752 GHz in
+the fastest sample (13). The spread is 1.27% one sigma, as on the earlier tree, so the band plan and
+not the spread moved the bottom. The worst overlap, 4.082%, and the worst margin, 138.6 mV, are both
+in sample 17, and the capacitor bands' overlap reads 47.7% at worst.
 
 Bottom and top are the frequencies of band code 0 at VREF_LO + 60 mV and of band code 15 at
 VREF_HI - 60 mV, from the ring bench's tuning table. The margin in sigma is the distance of the
 mean from 0.796 or 1.2 GHz over the samples' standard deviation.
+
+Attempts
+--------
+
+The nominal runs below were made on scratch copies of 73d75ba with the changes named, at one
+corner each (``signoff sim signoff/biequad.toml ring``), to aim the band plan before the 60 samples.
+
+======= ================================================ ========== ========== ======= =========
+Attempt Change                                           ff code 0  ss code 15 ss      ff
+                                                         bottom     top        overlap overlap
+                                                         (GHz)      (GHz)      (%)     (%)
+======= ================================================ ========== ========== ======= =========
+base    73d75ba as it is                                 0.7768     1.2347     1.222   6.268
+1       capacitor 0 at 94.9 fF, switch 13.3 um, nf = 1              1.2251     1.222
+2       as 1, with the dummies at 21.1 fF                0.7556     1.2360     1.222   5.107
+3       as 2, band-0 switch with two fingers             0.7556     1.2466     1.224   4.714
+4       as 2, all seven switches with two fingers        0.7571     1.2823     0.748   4.687
+5       as 2, band-0 and band-1 switches with two        0.7558     1.2538     1.215   4.712
+        fingers (c315616)
+======= ================================================ ========== ========== ======= =========
+
+Attempt 4 lost too much overlap at ss, and attempt 5 went to the 60 samples. The earlier tree's
+figures at ff, from before the divider's input stage, were a code 0 bottom of 0.7845 GHz mean with a
+sigma of 0.0098 GHz over 30 samples (e024b7a, 6385 s of CPU).
+
+The ring bench took 223 to 322 s a run for these nominal runs, each on one thread with three or
+four running at once (wall time, which stands in for CPU here). The 31 runs at ss took 7536 s of CPU
+and 33 minutes on four cores, and those at ff 9819 s of CPU and 43 minutes.

@@ -59,8 +59,10 @@ that raises the ring's 0.2 V pp a side to 0.5 to 0.64 V at the latches' clock ga
 its clock and NG pairs cost several times less time, and the quadrature error and the buffered duty
 now hold over 30 mismatch samples at tt, ss and ff on the extracted divider. The buffer's threshold
 follows a replica of its own input inverter, which centres the duty over corners. The ring's window
-does not yet hold three sigma of IB_RING's mismatch at ff (3 of 30 samples miss, `make
-ring-window-mismatch`). signoff/pending lists this and every other open item with its best figure. The
+holds three sigma of mismatch at both ends: over 30 samples band code 0 starts 4.00 sigma under
+0.796 GHz at ff, band code 15 ends 5.97 sigma over 1.2 GHz at ss, and every sample meets both window
+rows (`make ring-window-mismatch` on c315616). signoff/pending lists every open item with its best
+figure. The
 whole transistor loop (`make loop-full`) with the trim locked at tt in 2.03 us at 9.341 mW and at ff
 in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
 
