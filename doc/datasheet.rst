@@ -346,7 +346,8 @@ met at all four: ss_cold (+3.13%, 136.2 mV), ff_hot (+1.88%, 156.2 mV), ss devic
 at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). With the larger bias core
 and the divider's input stage they read +4.12% and 142.4 mV, +1.65% and 116.6 mV, +1.42% and
 159.1 mV, and +5.45% and 162.7 mV (the ring bench of benches/crossings.toml at each, tree of
-808f7cc). The bias bench at ff_high_rc stalls on the larger core and has no figures there
+808f7cc), and with the band plan of c315616 +3.96% and 161.5 mV, +1.65% and 130.5 mV, +1.43% and
+106.4 mV, and +5.30% and 177.0 mV (the same bench). The bias bench at ff_high_rc stalls on the larger core and has no figures there
 (doc/design_notes/bias-ring-mismatch-bench-step.rst). The beta multiplier's
 current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0
 started at 0.810 GHz, above the 0.796 GHz that N = 8 needs at the spread's bottom. The new core runs

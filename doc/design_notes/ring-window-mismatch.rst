@@ -7,7 +7,7 @@ calibration window. The locked window rows (window_overlap, window_margin) take 
 so ``signoff sim --samples`` leaves them nominal. ``make ring-window-mismatch`` therefore runs the
 ring bench through its own configuration, ``benches/ring_mismatch.toml``, which includes the locked
 limits and repeats the two window rows with 30 samples (seeds 1 to 30). It runs ff first, and each
-corner also gets its nominal run, so the target costs 62 ring runs, about 4 CPU hours.
+corner also gets its nominal run, so the target costs 62 ring runs, about 5 CPU hours.
 
 Band plan
 ---------
@@ -72,6 +72,20 @@ the fastest sample (13). The spread is 1.27% one sigma, as on the earlier tree, 
 not the spread moved the bottom. The worst overlap, 4.082%, and the worst margin, 138.6 mV, are both
 in sample 17, and the capacitor bands' overlap reads 47.7% at worst.
 
+The ring bench at the four crossings of benches/crossings.toml (``signoff sim benches/crossings.toml
+ring --corner C`` on c315616, no mismatch) meets every ring row.
+
+=========== ========== ========== ======= ======
+Corner      code 0     code 15    overlap margin
+            bottom     top        (%)     (mV)
+            (GHz)      (GHz)
+=========== ========== ========== ======= ======
+ss_cold     0.5812     1.5229     3.96    161.5
+ff_hot      0.6807     1.4735     1.649   130.5
+ss_low_rc   0.6791     1.4107     1.425   106.4
+ff_high_rc  0.5543     1.5709     5.301   177.0
+=========== ========== ========== ======= ======
+
 Bottom and top are the frequencies of band code 0 at VREF_LO + 60 mV and of band code 15 at
 VREF_HI - 60 mV, from the ring bench's tuning table. The margin in sigma is the distance of the
 mean from 0.796 or 1.2 GHz over the samples' standard deviation.
@@ -81,6 +95,7 @@ Attempts
 
 The nominal runs below were made on scratch copies of 73d75ba with the changes named, at one
 corner each (``signoff sim signoff/biequad.toml ring``), to aim the band plan before the 60 samples.
+The overlap columns are window_overlap.
 
 ======= ================================================ ========== ========== ======= =========
 Attempt Change                                           ff code 0  ss code 15 ss      ff
