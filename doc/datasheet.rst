@@ -348,7 +348,7 @@ and the divider's input stage they read +4.12% and 142.4 mV, +1.65% and 116.6 mV
 159.1 mV, and +5.45% and 162.7 mV (the ring bench of benches/crossings.toml at each, tree of
 808f7cc), and with the band plan of c315616 +3.96% and 161.5 mV, +1.65% and 130.5 mV, +1.43% and
 106.4 mV, and +5.30% and 177.0 mV (the same bench). The bias bench now runs at all four, since
-a switch holds the ring core's source node at VSS during power-down (901b006), and at ff_high_rc gives
+a switch holds the ring core's source node at VSS during power-down (5b56a23), and at ff_high_rc (bias bench of benches/crossings.toml, tree of 901b006) gives
 IB_RING 7.941 uA, IREF_CP 9.426 uA and IB_DIV 6.654 uA with every start-up and power-down check met
 (doc/design_notes/bias-ring-power-down-edge.rst). The beta multiplier's
 current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0
