@@ -93,6 +93,10 @@ set num_threads=1
 * its I rises lies within holdtol of the others. At ss and -40 C the divider
 * takes 10 to 12 ns from its kick to reach quadrature. A point still not
 * steady after holdmax periods fails.
+* A window that starts deadcycles ring periods or more after the kick, and
+* in which neither output divides (no rise, or at least one every ring
+* cycle), fails the point without moving on. The slowest start seen, at ss,
+* 1.89 V and -40 C, put the first I edge 9.4 ring cycles after the kick.
 * Sweep state lives in the const plot, which survives each run's destroy.
 setplot const
 let vsup = supply
@@ -103,6 +107,7 @@ let nlead = 6
 let settle = 2e-9
 let holdtol = 0.01
 let holdmax = 12
+let deadcycles = 20
 let spanmargin = 0.075
 let overdrive = 24e-9
 let recoverymax = 400e-9
@@ -434,6 +439,10 @@ while const.going > 0
             let judging = 0
           end
         end
+      end
+      let idle = ((ni eq 0) + (ni ge nring))*((nq eq 0) + (nq ge nring))
+      if idle*(tw1 ge const.deadcycles*tin) > 0
+        let judging = 0
       end
       if judging > 0 & more = 0
         let shift = shift + 1

@@ -218,3 +218,81 @@ VTAIL follow the tail nodes slowly. With the short settling everywhere, tail_sav
 to 7.72% at tt and from 6.35 to 5.69% at ss, so the two runs that give the NG and fallback tail
 currents kept the long settling (8.09% at tt and 6.28% at ss). With ng_diode.patch, that bench gave
 flo_ghz 1.0014 at ss.
+
+Points that do not divide
+-------------------------
+
+With the settling judge of cmldiv-div-bench-settling.rst, a point that never divides moves its
+window 12 times before it fails, so it simulates about 24 ring cycles more than a point that
+passes. None of the clean runs at tt, ss, ff or ss with 1.89 V and -40 C has such a point (every
+point there passes within 0 to 2 moves), but the NG diode fault (tests/faults/ng_diode.patch) has
+24 of its 40 at ss, and they took 62,447 of the 78,629 time points of its sweep runs.
+
+A window now fails its point at once when it starts 20 ring periods or more after the kick and
+neither output divides in it, which means that I and Q each show either no rise or at least one
+rise every ring cycle. The slowest start we measured, at ss, 1.89 V and -40 C, put the first I edge
+7.7 ns, or 9.4 ring cycles, after the kick, so 20 cycles leave more than twice that for a divider
+that has not started yet. One that divides shows 4 rises in a window, and one that is settling
+shows 4 or a few, so both go on moving as before. In the fault the
+failing windows hold 8 to 24 rises on I and Q (both follow the ring or chatter) and none on CKI.
+The point that sets the fault's flo_ghz (band 6 with the trim off, 1.00005 GHz) had 4 I and 4 Q
+rises in every window and passed after 9 moves, once CKI had come through, so the new rule leaves
+it alone.
+
+A point that passes is simulated and judged exactly as before. The runs below are ``signoff sim
+signoff/biequad.toml div --corner C --at vdd=V --at temp=T -j 1`` on the bench of commit 73d75ba
+(before) and of this change (after). The fault runs used a copy of the tree with
+tests/faults/ng_diode.patch applied and ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points of the sweep runs, before and after
+     - Recovery case
+     - CPU before and after (s)
+     - Figures and run lines
+   * - tt
+     - 58,600, 58,600
+     - 4,039
+     - 412, 441
+     - identical
+   * - ss
+     - 47,805, 47,805
+     - 4,007
+     - 304, 316
+     - identical
+   * - ff
+     - 57,838, 57,838
+     - 4,763
+     - 448, 507
+     - identical
+   * - ss, 1.89 V, -40 C
+     - 64,301, 64,301
+     - 4,870
+     - 486, 530
+     - identical
+   * - NG diode fault, ss
+     - 78,629, 59,728
+     - 33,181
+     - 568, 419
+     - identical figures and verdicts
+
+The CPU times were taken beside other simulations on the shared 8-core machine and move by 10% or
+more between repeats of the same deck, so the time points are the measure to trust. With the fault
+every figure is the same as before (flo_ghz 1.00005, div_low still failing, search_code_fails 13,
+codes_dividing_at_top 1), every run reads the same frequency, swing and verdict, and the failing
+points now stop after 2 to 7 moves instead of 12. The fault's deck is about 17% shorter. About a
+third of what remains is its recovery case, which runs the whole 400 ns because the divider never
+divides at band code 0 again. That case is left as it is, because div_recovery allows a recovery
+anywhere within 400 ns and a shorter run would judge less than the limit.
+
+What we could not cut
+---------------------
+
+Each run is paused at its planned length, about one ring cycle past the first window on average.
+We tried pausing earlier and resuming only as far as the judge needs, but ngspice does not take
+the same steps after a resume as in an unbroken run: in the quad bench a pause at 7 ns moved the
+ring's ninth rise by 0.08 ps (cmldiv-quad-bench-runtime.rst). Every point that passes would then
+read slightly different figures, so the pause schedule stays as it was. At the clean corners the
+bench therefore costs what it did before this change.
