@@ -86,6 +86,12 @@ set num_threads=1
 
 * VCTRL search for a 1.2 GHz ring: step the band at VREF_MID until the
 * frequency crosses the target, then secant steps on VCTRL, 12 ns runs.
+* After the first run, each run ends at the ring's tenth rise for a frequency
+* 10% under the lower of the last one and the target, and is run again for
+* the full 12 ns where that rise is missing. The points of a run do not
+* depend on its length except in its last steps, so fgot stays exactly as
+* with 12 ns. A pause and resume would not do, because the steps after a
+* resume differ slightly from an unbroken run's.
 * The trim stays off unless band 7 falls short. The walk starts at band 5,
 * which runs under 1.2 GHz at tt and ss, to save a run there.
 * State lives in the const plot, which survives each run's destroy.
@@ -102,6 +108,7 @@ let vprev = 0
 let tries = 0
 let searching = 1
 let fgot = 0
+let fnext = 0
 while const.searching > 0
   let bit2 = floor(const.band/4)
   let bit1 = floor(const.band/2) - 2*bit2
@@ -116,12 +123,34 @@ while const.searching > 0
   alter vtrim dc = $&level
   let level = const.vc
   alter vctrl dc = $&level
+  let trun = 12e-9
+  if const.fnext > 0
+    let trun = 0.6e-9 + 10/const.fnext
+  end
+  if trun > 12e-9
+    let trun = 12e-9
+  end
   save v(ckp) v(ckn)
-  tran 15p 12n 0 15p
+  tran 15p $&trun 0 15p
+
+  * rerun where the tenth rise is not in by three steps before the end
+  let n = length(time)
+  let sck = (v(ckp) - v(ckn)) gt 0
+  let early = time[1,n-1] lt time[n-1] - 45e-12
+  let nrise = floor(mean(sck[1,n-1]*(1 - sck[0,n-2])*early)*(n - 1) + 0.5)
+  if nrise < 10 & trun < 12e-9
+    destroy all
+    save v(ckp) v(ckn)
+    tran 15p 12n 0 15p
+  end
   let vck = v(ckp) - v(ckn)
   meas tran tc1 when vck=0 rise=3
   meas tran tc2 when vck=0 rise=9
   let const.fgot = 6/(tc2 - tc1)
+  let const.fnext = const.fgot/1.1
+  if const.fgot > const.ftarget
+    let const.fnext = const.ftarget/1.1
+  end
   destroy all
   let const.tries = const.tries + 1
   let above = const.fgot gt const.ftarget
