@@ -74,3 +74,64 @@ times of runs that shared eight cores, so they overstate each run's own CPU. At 
 run would not land within 120 minutes on two cores. Cutting it is open: a failing point that never
 toggles at half the ring's rate need not wait for the full time-out, and the NG diode fault can be
 aimed at a shorter run.
+
+Idle div points and the quad bench's search runs
+------------------------------------------------
+
+At the clean corners the div bench has no point that waits for the settling judge's time-out,
+since every point there passes within 0 to 2 window moves. Its time goes into the transients that
+the judge reads, and those cannot be shortened: a run paused earlier and resumed does not take the
+same steps as an unbroken one, so every figure would move. The div bench therefore costs at tt, ss
+and ff what it did, and the change helps where points fail. A window that starts 20 ring periods
+or more after the kick and in which neither output divides now fails its point at once (Run time
+of the div bench, section Points that do not divide). That takes the NG diode fault's deck at ss
+from 111,810 to 92,909 time points with every figure unchanged. A third of what remains is its 400 ns recovery case.
+
+The quad bench's search runs now end at the ring's tenth rise instead of 12 ns, except the first
+(Quad bench: run time), which leaves every figure exactly as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time points before and after
+     - CPU before and after (s)
+     - Figures
+   * - div, tt
+     - 62,639, 62,639
+     - 412, 441
+     - identical
+   * - div, ss
+     - 51,812, 51,812
+     - 304, 316
+     - identical
+   * - div, ff
+     - 62,601, 62,601
+     - 448, 507
+     - identical
+   * - div, ss, 1.89 V, -40 C
+     - 69,171, 69,171
+     - 486, 530
+     - identical
+   * - div with the NG diode fault, ss
+     - 111,810, 92,909
+     - 568, 419
+     - identical
+   * - quad, tt, no mismatch
+     - 6,642, 6,325
+     - 149.5, 81.0
+     - identical
+   * - quad, tt, 30 samples
+     - 203,925, 193,602
+     - 3,233, 3,703
+     - identical
+
+Time points are those of the div bench's transients (sweep runs and recovery case) and the quad
+bench's search and main runs, without the AC point. The div runs are ``signoff sim
+signoff/biequad.toml div --corner C --at vdd=V --at temp=T -j 1`` at each corner's own supply and
+temperature, on commit 73d75ba (before) and 0c1f4b6 (after), the fault's on a copy of each tree
+with tests/faults/ng_diode.patch applied and ``make layout``. The quad runs are ``signoff sim
+signoff/biequad.toml quad --corner tt --samples N -j 1`` on 73d75ba and on 4ef76fe. The CPU
+times were taken on the shared 8-core machine beside other simulations, and the same deck moved by
+10% and more between runs, so only the time points compare exactly. The fault's decks at tt and
+ff are 15% shorter as well (Run time of the div bench, section Points that do not divide).

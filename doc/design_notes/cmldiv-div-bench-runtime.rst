@@ -222,10 +222,10 @@ flo_ghz 1.0014 at ss.
 Points that do not divide
 -------------------------
 
-With the settling judge of cmldiv-div-bench-settling.rst, a point that never divides moves its
-window 12 times before it fails, so it simulates about 24 ring cycles more than a point that
-passes. None of the clean runs at tt, ss, ff or ss with 1.89 V and -40 C has such a point (every
-point there passes within 0 to 2 moves), but the NG diode fault (tests/faults/ng_diode.patch) has
+With the settling judge (Div bench: the divider judged once it has settled), a point that never
+divides moves its window 12 times before it fails, so it simulates about 24 ring cycles more than a
+point that passes. None of the clean runs at tt, ss, ff or ss with 1.89 V and -40 C has such a
+point (every point there passes within 0 to 2 moves), but the NG diode fault (tests/faults/ng_diode.patch) has
 24 of its 40 at ss, and they took 62,447 of the 78,629 time points of its sweep runs.
 
 A window now fails its point at once when it starts 20 ring periods or more after the kick and
@@ -233,8 +233,8 @@ neither output divides in it, which means that I and Q each show either no rise 
 rise every ring cycle. The slowest start we measured, at ss, 1.89 V and -40 C, put the first I edge
 7.7 ns, or 9.4 ring cycles, after the kick, so 20 cycles leave more than twice that for a divider
 that has not started yet. One that divides shows 4 rises in a window, and one that is settling
-shows 4 or a few, so both go on moving as before. In the fault the
-failing windows hold 8 to 24 rises on I and Q (both follow the ring or chatter) and none on CKI.
+shows 4 or a few, so both go on moving as before. In the fault the failing windows hold 8 to 40
+rises on I and Q (both follow the ring or chatter) and none on CKI.
 The point that sets the fault's flo_ghz (band 6 with the trim off, 1.00005 GHz) had 4 I and 4 Q
 rises in every window and passed after 9 moves, once CKI had come through, so the new rule leaves
 it alone.
@@ -242,7 +242,8 @@ it alone.
 A point that passes is simulated and judged exactly as before. The runs below are ``signoff sim
 signoff/biequad.toml div --corner C --at vdd=V --at temp=T -j 1`` on the bench of commit 73d75ba
 (before) and of this change (after). The fault runs used a copy of the tree with
-tests/faults/ng_diode.patch applied and ``make layout``.
+tests/faults/ng_diode.patch applied and ``make layout``, and the one at ss after the change had an
+echo of each window's counts added, which changes no figure.
 
 .. list-table::
    :header-rows: 1
@@ -277,22 +278,43 @@ tests/faults/ng_diode.patch applied and ``make layout``.
      - 33,181
      - 568, 419
      - identical figures and verdicts
+   * - NG diode fault, tt
+     - 79,345, 61,851
+     - 39,487
+     - 916, 583
+     - identical figures and verdicts
+   * - NG diode fault, ff
+     - 81,788, 62,327
+     - 47,693
+     - 985, 641
+     - identical figures and verdicts
 
 The CPU times were taken beside other simulations on the shared 8-core machine and move by 10% or
 more between repeats of the same deck, so the time points are the measure to trust. With the fault
-every figure is the same as before (flo_ghz 1.00005, div_low still failing, search_code_fails 13,
-codes_dividing_at_top 1), every run reads the same frequency, swing and verdict, and the failing
-points now stop after 2 to 7 moves instead of 12. The fault's deck is about 17% shorter. About a
-third of what remains is its recovery case, which runs the whole 400 ns because the divider never
-divides at band code 0 again. That case is left as it is, because div_recovery allows a recovery
-anywhere within 400 ns and a shorter run would judge less than the limit.
+every figure is the same as before, every run reads the same frequency, swing, tail current and
+verdict, and the failing points now stop after 2 to 7 moves instead of 12. At ss div_low still
+fails with flo_ghz 1.00005 and search_code_fails is 13. At tt flo_ghz is 0.600537, so div_low
+passes there, and the fault shows as search_code_fails 17 and tail_saving_pct 14.74. The fault's
+deck is 15 to 17% shorter. More than a third of what remains is its recovery case, which runs the
+whole 400 ns because the divider never divides at band code 0 again. That case is left as it is,
+because div_recovery allows a recovery anywhere within 400 ns and a shorter run would judge less
+than the limit.
+
+At ff, 1.89 V and -40 C the fault's run gives no figures to signoff, before this change as after
+it. At band 3's top the judge resumes the run from the ring's 16th rise after 2 ns, which its
+count of samples has seen, but ``meas tran tla when vck=0 rise=16`` does not find it, and signoff
+takes a failed measure as a run without figures. div_low then fails as not measured, so the fault
+is still caught there, but for a fault of the bench's resume step. The clean runs never took that
+path. A mend must keep the pause of every resumed point where the measure works, so it needs its
+own comparison at every corner, and it has not been done.
 
 What we could not cut
 ---------------------
 
-Each run is paused at its planned length, about one ring cycle past the first window on average.
-We tried pausing earlier and resuming only as far as the judge needs, but ngspice does not take
-the same steps after a resume as in an unbroken run: in the quad bench a pause at 7 ns moved the
-ring's ninth rise by 0.08 ps (cmldiv-quad-bench-runtime.rst). Every point that passes would then
-read slightly different figures, so the pause schedule stays as it was. At the clean corners the
+The planned length and each resume run on past the ring edges that the judge needs, by up to
+about a ring cycle and a half. Pausing earlier and resuming only as far as the judge needs would
+not keep the figures, because ngspice does not take the same steps after a resume as in an
+unbroken run. In the quad bench a pause at 7 ns moved the ring's ninth rise by 0.08 ps (Quad
+bench: run time, section A pause that moved the figures). Every point that passes would read
+slightly different figures, so the pause schedule stays as it was. At the clean corners the
 bench therefore costs what it did before this change.
