@@ -85,7 +85,8 @@ same steps as an unbroken one, so every figure would move. The div bench therefo
 and ff what it did, and the change helps where points fail. A window that starts 20 ring periods
 or more after the kick and in which neither output divides now fails its point at once (Run time
 of the div bench, section Points that do not divide). That takes the NG diode fault's deck at ss
-from 111,810 to 92,909 time points with every figure unchanged. A third of what remains is its 400 ns recovery case.
+from 111,810 to 92,909 time points with every figure unchanged, and its decks at tt and ff by 15%.
+More than a third of what remains is the 400 ns recovery case.
 
 The quad bench's search runs now end at the ring's tenth rise instead of 12 ns, except the first
 (Quad bench: run time), which leaves every figure exactly as it was.
@@ -133,5 +134,4 @@ temperature, on commit 73d75ba (before) and 0c1f4b6 (after), the fault's on a co
 with tests/faults/ng_diode.patch applied and ``make layout``. The quad runs are ``signoff sim
 signoff/biequad.toml quad --corner tt --samples N -j 1`` on 73d75ba and on 4ef76fe. The CPU
 times were taken on the shared 8-core machine beside other simulations, and the same deck moved by
-10% and more between runs, so only the time points compare exactly. The fault's decks at tt and
-ff are 15% shorter as well (Run time of the div bench, section Points that do not divide).
+10% and more between runs, so only the time points compare exactly.
