@@ -112,11 +112,10 @@ The pump gives 9.4 uA + 1.6 uA·code (analog/cp.spice), and fc follows Icp·R1·
 difference ``D`` is proportional to K/(2N), and the pump's reference is a VDD fraction over a resistor
 that tracks R1, while the preset levels are VDD fractions too, so VDD and R1 drop out. The loop's
 design point is fc = 0.9 MHz at 20 uA with K/(2N) = 10 MHz/V, where ``D`` is 221.2. The rule picks the
-code whose product ``(94 + 16·code)·D`` lies nearest 40,800, which is 92% of 20 uA times 221.2 in units
-of 0.1 uA. We aim 8% low because ``D`` reads the chord K over the window, while the loop runs on the
-local K at its lock point, which the model bench found up to 5% higher (ff, N = 8, in band 0), and
-because the MASH's share of the jitter at ff and N = 8 grows with fc
-(doc/design_notes/model-jitter-ff.rst). The rule walks the codes upwards adding ``16·D`` each cycle and takes the nearer of the two
+code whose product ``(94 + 16·code)·D`` lies nearest 42,025, which is 95% of 20 uA times 221.2 in units
+of 0.1 uA. We aim 5% low because ``D`` reads the chord K over the window, while the loop runs on the
+local K at its lock point, which the model bench found up to 5% higher (ff, N = 8, at the bottom of
+band 0). The rule walks the codes upwards adding ``16·D`` each cycle and takes the nearer of the two
 codes around the target, the upper one on a tie.
 
 For example, a ring at ss with K/f = 0.153 gives ``D`` = 161 and code 10 (25.4 uA), and one at ff with

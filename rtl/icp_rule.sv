@@ -1,6 +1,6 @@
 // K-to-ICP rule. The pump gives 9.4 uA + 1.6 uA·code, and fc follows Icp·K/(2N), which the band
 // search reads as the count difference D between VREF_LO and VREF_HI. We pick the code whose
-// (94 + 16·code)·D, in 0.1 uA counts, lies nearest 40800, 92% of the 20 uA·221.2 of the loop's
+// (94 + 16·code)·D, in 0.1 uA counts, lies nearest 42025, 95% of the 20 uA·221.2 of the loop's
 // design point (fc = 0.9 MHz), because the local K at the lock sits above the chord K that D reads.
 // The walk adds 16·D a cycle and takes at most 16 cycles.
 module icp_rule (
@@ -12,7 +12,7 @@ module icp_rule (
     output logic [3:0] code
 );
 
-    localparam logic [17:0] TARGET = 18'd40800;
+    localparam logic [17:0] TARGET = 18'd42025;
 
     logic        busy;
     logic [17:0] product;

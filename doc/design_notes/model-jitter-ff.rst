@@ -17,28 +17,3 @@ Nothing in the model was changed for this. The ICP rule now aims 5% under the de
 ring's bands now step by equal ratios. With both, the model bench at ff (clean copy of 9488490)
 picked ICP 2 at N = 8 and 3 above it, fc ran from 0.905 to 0.979 MHz and the worst jitter was
 47.8 ps (N = 9), so the row is met there. At tt fc ran from 0.851 to 0.916 MHz.
-
-With the larger band-0 capacitor
---------------------------------
-
-The band plan of c315616 (doc/design_notes/ring-window-mismatch.rst) lowers band 0 by about 2.5%
-at ff, so 0.8 GHz now locks in the middle of band 0, and the band's chord gain there reads 218
-instead of 229 MHz/V. The rule then picked ICP 3 instead of 2 at N = 8, fc rose from 0.902 to
-0.974 MHz and the jitter there from 46.5 to 50.5 ps (MASH 47.2 ps), 0.5 ps over the row. The other
-ratios stayed between 41.7 and 48.5 ps.
-
-The rule now aims at 40800 (92% of the design point) instead of 42025. The two examples of the
-logic description keep their codes. The model bench on the tree of f87328d with the new target gives:
-
-========== ================= ============= ============ ============================
-Corner     fc over N (MHz)   Phase margin  Jitter, worst Before, same tree, 42025
-========== ================= ============= ============ ============================
-tt         0.824 to 0.883    61.4 deg      39.6 ps      39.6 ps
-ss         0.792 to 0.824    61.2 deg      39.6 ps      39.6 ps
-ff         0.862 to 0.966    60.1 deg      44.4 ps      50.5 ps (N = 8)
-========== ================= ============= ============ ============================
-
-At ff the rule now picks ICP 2 for N = 8 to 10 and 3 for N = 11 and 12. The lowest bandwidth, 0.792
-MHz at ss, keeps 5.6% of margin over the 0.75 MHz row. Runs: ``signoff sim signoff/biequad.toml model``
-at ff with targets 40800 and 40000, then at tt and ss with 40800, and the same command at ff on the
-old target and on the tree of 73d75ba (46.5 ps at N = 8), all on copies of the tree of f87328d.

@@ -53,7 +53,7 @@ def first_search(fits, n):
 
 
 def icp_code(difference):
-    return min(range(16), key=lambda code: (abs((94 + 16 * code) * difference - 40800), -code))
+    return min(range(16), key=lambda code: (abs((94 + 16 * code) * difference - 42025), -code))
 
 
 def fc_hz(fits, band, icp, n):
