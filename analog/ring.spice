@@ -106,11 +106,11 @@ Xstage1 CKN CKP S1P S1N VCTRL enable6 enable5 enable4 enable3 enable2 enable1 en
 Xstage2 S1P S1N S2P S2N VCTRL enable6 enable5 enable4 enable3 enable2 enable1 enable0 TRIM ibf VDD VSS ringstage
 Xstage3 S2P S2N CKP CKN VCTRL enable6 enable5 enable4 enable3 enable2 enable1 enable0 TRIM ibf VDD VSS ringstage
 
-* dummy divider inputs, 21.1 fF a side like the divider's input stage at tt
-Xdummy_1p S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10
-Xdummy_1n S1N VSS sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10
-Xdummy_2p S2P VSS sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10
-Xdummy_2n S2N VSS sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10
+* dummy divider inputs, 25 fF a side
+Xdummy_1p S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+Xdummy_1n S1N VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+Xdummy_2p S2P VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+Xdummy_2n S2N VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 
 * wiring
 Cw_s1p S1P VSS 4f $ wire, est.

@@ -52,21 +52,18 @@ Xcross_n OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2
 * band capacitors
 * Capacitor k is switched in for bands 0 to k (EN0 to EN6 from the ring's decoder),
 * so band 7 carries none. Each switch has 0.14 um of width for every fF, about 12 ps.
-* Capacitor 0 is 30% over the equal-ratio plan, so band code 0 starts 3 sigma of
-* mismatch under 0.796 GHz at ff. An off switch hangs its drain junction on every faster
-* band, so the two widest switches have two fingers around one drain, which halves it.
-Xcap_0p OUTP plate_0p sky130_fd_pr__cap_mim_m3_1 W=6.74 L=6.74 $ 94.9 fF, band 0 only
-Xsw_0p plate_0p EN0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=13.3 nf=2 $ drain shared
-+ ad=1.93 as=3.86 pd=13.88 ps=27.76
-Xcap_0n OUTN plate_0n sky130_fd_pr__cap_mim_m3_1 W=6.74 L=6.74
-Xsw_0n plate_0n EN0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=13.3 nf=2
-+ ad=1.93 as=3.86 pd=13.88 ps=27.76
+Xcap_0p OUTP plate_0p sky130_fd_pr__cap_mim_m3_1 W=5.90 L=5.90 $ 73.3 fF
+Xsw_0p plate_0p EN0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.3 nf=1
++ ad=2.99 as=2.99 pd=21.2 ps=21.2
+Xcap_0n OUTN plate_0n sky130_fd_pr__cap_mim_m3_1 W=5.90 L=5.90
+Xsw_0n plate_0n EN0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.3 nf=1
++ ad=2.99 as=2.99 pd=21.2 ps=21.2
 Xcap_1p OUTP plate_1p sky130_fd_pr__cap_mim_m3_1 W=5.61 L=5.61 $ 66.4 fF
-Xsw_1p plate_1p EN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.3 nf=2 $ drain shared
-+ ad=1.35 as=2.7 pd=9.88 ps=19.76
+Xsw_1p plate_1p EN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.3 nf=1
++ ad=2.7 as=2.7 pd=19.2 ps=19.2
 Xcap_1n OUTN plate_1n sky130_fd_pr__cap_mim_m3_1 W=5.61 L=5.61
-Xsw_1n plate_1n EN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.3 nf=2
-+ ad=1.35 as=2.7 pd=9.88 ps=19.76
+Xsw_1n plate_1n EN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9.3 nf=1
++ ad=2.7 as=2.7 pd=19.2 ps=19.2
 Xcap_2p OUTP plate_2p sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 $ 60 fF
 Xsw_2p plate_2p EN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.4 nf=1
 + ad=2.44 as=2.44 pd=17.4 ps=17.4

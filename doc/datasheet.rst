@@ -15,8 +15,8 @@ band step. Because the control part of the tail grows with the fixed part, the g
 window rises by only 3.1 to 4.3%. The sixteen settings interleave in frequency and are numbered by
 a 4-bit band code, 2 x capacitor band + TRIM, from 0 (slowest) to 15 (fastest). For example, band
 code 9 is capacitor band 4 with the trim on. Between VREF_LO + 60 mV and VREF_HI - 60 mV code 0 runs
-0.613 to 0.675 GHz and code 15 runs 1.365 to 1.485 GHz at tt, and the trim adds 0.335 mW there
-(ring bench, c315616).
+0.637 to 0.700 GHz and code 15 runs 1.359 to 1.478 GHz at tt. The trim adds 0.33 mW at tt (ring
+bench, ecd6eec).
 
 Every figure below names its source: schematic (transistor netlists with junction areas and estimated
 wire loads, simulated in ngspice 45 with the kit's models), extracted (the same, with the divider's
@@ -110,51 +110,51 @@ corner of its rows on the extracted divider.
      - Source and run
    * - Ring, lowest frequency, capacitor bands (GHz)
      - at most 0.8
-     - 0.577
-     - 0.488
-     - 0.697
-     - ring bench with the extracted divider as its load, c315616
+     - 0.599
+     - 0.508
+     - 0.719
+     - ring bench with the extracted divider as its load, CI run of d70e6f3
    * - Ring, highest frequency, capacitor bands (GHz)
      - at least 1.2
-     - 1.488
-     - 1.254
-     - 1.783
+     - 1.472
+     - 1.238
+     - 1.765
      - ring bench, as above
    * - Ring, worst band overlap, capacitor bands (%)
      - at least 10
-     - 37.84
-     - 15.26
-     - 51.52
+     - 52.18
+     - 33.66
+     - 63.50
      - ring bench, as above
    * - Ring, overlap of adjacent band codes' inner window ranges (%)
      - at least 0.5
-     - 3.61
-     - 1.22
-     - 4.71
+     - 3.57
+     - 1.17
+     - 6.30
      - ring bench, as above
    * - Ring, lock voltage inside the preset window (mV)
      - at least 60
-     - 160.2
-     - 136.8
-     - 195.8
+     - 165.9
+     - 163.8
+     - 132.8
      - ring bench, as above
    * - Ring, gain spread over VREF_MID plus or minus 0.25 V (%)
      - design target 5
-     - 4.53
-     - 3.56
-     - 6.01
+     - 4.35
+     - 4.65
+     - 6.03
      - ring bench, as above
    * - Ring swing at CKP and CKN with the divider attached (mV pp, one side)
      - printed only
-     - 198.1
-     - 210.5
-     - 181.8
+     - 196.5
+     - 208.0
+     - 180.2
      - ring bench, as above
    * - Ring sensitivity to IB_RING (MHz per uA) and bias filter corner (kHz)
      - printed only
-     - 48.1, 12.1
-     - 39.2, 10.5
-     - 56.1, 13.9
+     - 46.1, 12.1
+     - 37.6, 10.5
+     - 52.8, 14.0
      - ring bench, as above
    * - Divider range in NG mode at the searched code 4 (GHz)
      - 0.8 to 1.25
@@ -299,18 +299,10 @@ corner of its rows on the extracted divider.
 
 The first three ring rows judge the eight capacitor bands with the trim off. The window rows judge all
 sixteen band codes between VREF_LO + 60 mV and VREF_HI - 60 mV, and with the trim every code starts
-and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.21% between a trim code and
-the band above it. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
+and ends above the one below it at tt, ss and ff. The least overlap is at ss, 1.17% between a band and
+its trim code. The calibration therefore finds a band code for every N from 8 to 12 at every corner,
 the model rows are met at tt, ss and ff, and the loop locks at all three. The gain spread at ff
-(6.01%) is over its design target of 5%.
-
-The window holds over the kit's mismatch too. Over 30 samples band code 0 starts at 0.7576 GHz on
-average at ff with a sigma of 0.0096 GHz, 4.00 sigma under 0.796 GHz, and band code 15 ends at
-1.2555 GHz at ss with a sigma of 0.0093 GHz, 5.97 sigma over 1.2 GHz. Every sample meets both window
-rows, with 0.863% and 97.9 mV at worst at ss (``make ring-window-mismatch`` on c315616,
-doc/design_notes/ring-window-mismatch.rst). Band 0 carries a larger capacitor for this, so under
-0.796 GHz at ss band codes 1 and 2 leave a gap of about 1.7% that the loop never needs, and the
-capacitor bands' overlap at ss reads 10.16% at worst over the samples.
+(6.03%) is over its design target of 5%.
 
 The divider's search points are taken with code 4 at each capacitor band's bottom (VREF_LO, trim off)
 and top (VREF_HI, trim on), and at band 7's top with the trim off, which gives the trim's frequency
@@ -346,10 +338,10 @@ met at all four: ss_cold (+3.13%, 136.2 mV), ff_hot (+1.88%, 156.2 mV), ss devic
 at 125 C and 1.71 V (+1.39%, 110.3 mV) and ff_high_rc (+5.25%, 170.2 mV). With the larger bias core
 and the divider's input stage they read +4.12% and 142.4 mV, +1.65% and 116.6 mV, +1.42% and
 159.1 mV, and +5.45% and 162.7 mV (the ring bench of benches/crossings.toml at each, tree of
-808f7cc), and with the band plan of c315616 +3.96% and 161.5 mV, +1.65% and 130.5 mV, +1.43% and
-106.4 mV, and +5.30% and 177.0 mV (the same bench). The bias bench now runs at all four, since
-a switch holds the ring core's source node at VSS during power-down (5b56a23), and at ff_high_rc (bias bench of benches/crossings.toml, tree of 901b006) gives
-IB_RING 7.941 uA, IREF_CP 9.426 uA and IB_DIV 6.654 uA with every start-up and power-down check met
+808f7cc). The bias bench now runs at all four, since
+a switch holds the ring core's source node at VSS during power-down (5b56a23), and at ff_high_rc
+(bias bench of benches/crossings.toml, tree of 901b006) it gives IB_RING 7.941 uA, IREF_CP 9.426 uA
+and IB_DIV 6.654 uA with every start-up and power-down check met
 (doc/design_notes/bias-ring-power-down-edge.rst). The beta multiplier's
 current, which goes as 1/R squared, had run 17.15 uA at ss with low R and C, where band code 0
 started at 0.810 GHz, above the 0.796 GHz that N = 8 needs at the spread's bottom. The new core runs
@@ -705,3 +697,11 @@ Open items
 signoff/pending lists every open item with its reason and best figure. These are still open:
 
 * ``make fallback-full`` has been run at tt only.
+* The ring's window does not hold three sigma of mismatch at ff. The bias core's PMOS pair and mirror
+  and IB_RING's diode now have nine times their area, which cuts IB_RING's sigma as the ring sees it
+  from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst). Over 30 samples at ff band code 0
+  starts at 0.7845 GHz on average with a sigma of 0.0098 GHz, 1.17 sigma under the 0.796 GHz that
+  N = 8 needs at the spread's bottom, and 3 samples miss both window rows (``make
+  ring-window-mismatch`` at ff on e024b7a, before the divider's input stage). Band code 0 must start
+  about 2% lower at ff, a change to the ring's band plan. The 30 samples at ss have not run
+  (doc/design_notes/ring-window-mismatch.rst).

@@ -391,8 +391,8 @@ built yet name the work that takes them up, and their figures stay on the pendin
        the 0.796 GHz that N = 8 needs, with IB_RING spreading 5.96% one sigma.
      - The band plan keeps its window margin over IB_RING's mismatch, run over 30 samples at ss and ff
        by a make target.
-     - ``make ring-window-mismatch`` (benches/ring_mismatch.toml) at ff and ss on c315616, where
-       every one of the 60 samples meets both window rows (doc/design_notes/ring-window-mismatch.rst).
+     - ``make ring-window-mismatch`` (benches/ring_mismatch.toml). It was run at ff only, where 3 of
+       30 samples miss, so ring_window_mismatch stays pending (doc/design_notes/ring-window-mismatch.rst).
    * - R41
      - serious
      - A separate clock buffer large enough for the swing slows the ring 4.8 to 5.6%, so band code 15
@@ -430,8 +430,7 @@ built yet name the work that takes them up, and their figures stay on the pendin
        over 30 samples at ss and ff.
      - The bias core's PMOS pair and mirror and IB_RING's diode have nine times their area, which
        cuts IB_RING's sigma as the ring sees it from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst).
-       A larger band-0 capacitor puts band code 0 4.00 sigma under 0.796 GHz at ff, and band code 15
-       ends 5.97 sigma over 1.2 GHz at ss, over 30 samples each (doc/design_notes/ring-window-mismatch.rst).
+       Three sigma is not held at ff, where the band plan must move (ring_window_mismatch, pending).
    * - R45
      - moderate
      - A comparison over several loop time constants at both signs at every corner costs about as much

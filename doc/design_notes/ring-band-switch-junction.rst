@@ -24,4 +24,6 @@ widens just the steps from band 0 to 2, which sit under 0.796 GHz at ss and tt a
 overlap at ff.
 
 Every figure here is from the nominal ring bench (``signoff sim signoff/biequad.toml ring``) on
-scratch copies of 73d75ba with the changes named, and on c315616 for the design as it stands.
+scratch copies of 73d75ba with the changes named, and on c315616. That band plan was later taken
+back because of the loop's jitter at ff (ring-window-mismatch.rst), so none of these changes is in
+the ring now, but the junction of an off switch still counts in any later plan.

@@ -13,8 +13,9 @@ Band plan
 ---------
 
 On the earlier tree (e024b7a) band code 0 started 1.17 sigma under 0.796 GHz at ff, and 3 of 30
-samples missed both rows. The band plan now holds three sigma at both ends with three changes to the
-ring, none of which moves K/f or the ring's power.
+samples missed both rows. The band plan of c315616 held three sigma at both ends with three changes
+to the ring, none of which moves K/f or the ring's power. It was taken back (see the last section),
+so the ring is again the one of 73d75ba and the open item stays in signoff/pending.
 
 =========================== ============================== ==========================================
 Device                      Before                         After
@@ -118,3 +119,24 @@ sigma of 0.0098 GHz over 30 samples (e024b7a, 6385 s of CPU).
 The ring bench took 223 to 322 s a run for these nominal runs, each on one thread with three or
 four running at once (wall time, which stands in for CPU here). The 31 runs at ss took 7536 s of CPU
 and 33 minutes on four cores, and those at ff 9819 s of CPU and 43 minutes.
+
+Taken back
+----------
+
+The loop's rows rest on the band codes that the calibration picks, and the new band 0 moved them. At
+ff 0.8 GHz now locks in the middle of band 0, whose chord gain reads 218 instead of 229 MHz/V, so
+the K-to-ICP rule (doc/logic.rst) picked ICP 3 instead of 2 at N = 8. fc rose from 0.902 to
+0.974 MHz and the jitter estimate there from 46.5 to 50.5 ps, 0.5 ps over the jitter row, with the
+MASH alone at 47.2 ps (``signoff sim signoff/biequad.toml model --corner tt,ss,ff`` on the tree of
+a2ffefa, against the same at ff on 73d75ba). The bandwidth and phase margin rows stayed met.
+
+Aiming the rule 8% under the design point instead of 5% (TARGET 40800) brought the jitter at ff back
+to 44.4 ps and kept every model row met at tt, ss and ff (lowest fc 0.792 MHz at ss), but it put fc
+under the 0.8 to 1.0 MHz window that the logic bench checks on its synthetic fits: two of its cases
+(cold_start_tt and ref_lost_in_search) read 0.785 MHz. The window is the jitter budget's, and it is
+not ours to widen, so that change was dropped as well. With the ring's 6 to 13% pump steps and a
+5% gap between the chord and the local gain, the jitter at ff and N = 8 stays within a few percent
+of its row whichever band the lock falls in. The lasting fix is on the noise side: a filter pole
+within the phase-margin row, or less of the MASH's noise, which the model's own noise work will
+size. Until then the band plan stays as it was, and ring_window_mismatch stays open with the best
+figures above (4.00 sigma at ff, 5.97 sigma at ss, every sample met, on c315616).

@@ -31,10 +31,10 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 
 | Row | Limit | tt | ss | ff | Source, bench, commit |
 |---|---|---|---|---|---|
-| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.577 to 1.488 | 0.488 to 1.254 | 0.697 to 1.783 | ring with the extracted divider as load, `signoff sim signoff/biequad.toml ring` on c315616 |
-| Band overlap (%) | at least 10 | 37.84 | 15.26 | 51.52 | ring, as above |
-| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.61 | 1.22 | 4.71 | ring, as above |
-| Lock voltage inside the preset window (mV) | at least 60 | 160.2 | 136.8 | 195.8 | ring, as above |
+| Ring range, capacitor bands (GHz) | 0.8 to 1.2 | 0.599 to 1.472 | 0.508 to 1.238 | 0.719 to 1.765 | ring with the extracted divider as load, CI run of d70e6f3 |
+| Band overlap (%) | at least 10 | 52.18 | 33.66 | 63.50 | ring, as above |
+| Band codes' overlap inside the preset window (%) | at least 0.5 | 3.57 | 1.17 | 6.30 | ring, as above |
+| Lock voltage inside the preset window (mV) | at least 60 | 165.9 | 163.8 | 132.8 | ring, as above |
 | Divider range, NG mode (GHz) | 0.8 to 1.25 | 0.6017 to 1.4531 | 0.5992 to 1.3240 | 0.7151 to 1.4565 | extracted, div (ring-driven), `make layout-compare` on 1bea21f |
 | Quadrature error, 30 samples (deg) | at most 3 | 1.48 | 2.00 | 2.44 | extracted, quad (ring-driven), tt on 808f7cc, ss and ff `make quad-corners` on 46af60c |
 | Buffered duty, 30 samples (%) | 47.5 to 52.5 | 48.88 to 51.18 | 48.88 to 51.27 | 49.22 to 51.66 | extracted, quad, as above |
@@ -59,10 +59,9 @@ that raises the ring's 0.2 V pp a side to 0.5 to 0.64 V at the latches' clock ga
 its clock and NG pairs cost several times less time, and the quadrature error and the buffered duty
 now hold over 30 mismatch samples at tt, ss and ff on the extracted divider. The buffer's threshold
 follows a replica of its own input inverter, which centres the duty over corners. The ring's window
-holds three sigma of mismatch at both ends: over 30 samples band code 0 starts 4.00 sigma under
-0.796 GHz at ff, band code 15 ends 5.97 sigma over 1.2 GHz at ss, and every sample meets both window
-rows (`make ring-window-mismatch` on c315616). signoff/pending lists every open item with its best
-figure. The
+does not yet hold three sigma of IB_RING's mismatch at ff (3 of 30 samples miss, `make
+ring-window-mismatch`). A band plan with a larger band-0 capacitor held it at both ends, but it moved
+the loop's jitter at ff over its row and was taken back (doc/design_notes/ring-window-mismatch.rst). signoff/pending lists this and every other open item with its best figure. The
 whole transistor loop (`make loop-full`) with the trim locked at tt in 2.03 us at 9.341 mW and at ff
 in 1.47 us at 10.068 mW (3ee1c0a), and at ss in 2.07 us at 9.471 mW (0edeed2).
 
@@ -81,9 +80,8 @@ divider simulates its extracted netlist, and the extraction moves the ends of it
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 
-benches/plot_tuning.py drew the ring bench's tables at the three corners (`signoff sim
-signoff/biequad.toml ring` at tt, ss and ff on c315616), each capacitor band as a line with the trim
-off and a dashed chord with it on. benches/plot_lock.py drew the loop bench's
+benches/plot_tuning.py drew the ring bench's tables at the three corners, each capacitor band as a
+line with the trim off and a dashed chord with it on. benches/plot_lock.py drew the loop bench's
 settling run at tt (VCTRL, and FB minus REF at the PFD inputs for each cycle and as a 32-cycle mean,
 217150d), model/plot_phase_noise.py the model bench's jitter estimate at tt by source for N = 8
 and 12 (e677dba), and layout/plot_layout.py the divider's layout from the GDS that `make layout`
