@@ -89,14 +89,13 @@ cwckq ckq 0 100f
 
 .option method=trap klu
 
-* With the extracted divider at ff and -40 C the operating point under the
-* .ic clamps fails dynamic gmin stepping, source stepping and then the
-* default transient operating point, which ran past the bench's 25 minutes.
-* Stepped gmin and source ramps of 50 steps reach it in under a minute.
-* With the divider's input stage at ss both ramps of 50 steps fail, and the
-* fallback transient operating point drops the .ic clamps (VCTRL starts at
-* 0), so the ramps take 200 steps.
-.option itl1=1000 gminsteps=200 srcsteps=200
+* The operating point under the .ic clamps has failed one stepping method or
+* the other as the blocks changed (dynamic at ff once the divider was
+* extracted, 50- and 200-step ramps at ss and ff later), and ngspice's last
+* resort, the transient operating point, drops the .ic clamps. The bench
+* therefore tries dynamic stepping and then 200-step ramps, and checks that
+* VCTRL starts at its preset.
+.option itl1=1000 $OP_STEPPING
 .control
 set num_threads=1
 

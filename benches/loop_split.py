@@ -34,6 +34,10 @@ WARM_UP = 50e-9
 CYCLES_JUDGED = 11
 CYCLES_STOP = 400e-9
 END_MARGIN = 0.1e-9
+VSTART_TOLERANCE = 1e-3
+
+# operating point: dynamic stepping first, then 200-step ramps
+OP_STEPPINGS = ("gminsteps=1 srcsteps=1", "gminsteps=200 srcsteps=200")
 
 # whole transistor loop
 FULL_STOP = 4e-6
@@ -474,13 +478,32 @@ def transistor_run(folder, header, netlist, vstart, vdd, cycles, stop, name):
         f"* transistor loop setup, written by benches/loop_split.py\n.param vstart={vstart:.6g}\n")
     place = (f"--folder {folder} --warm-up {WARM_UP:.4g} --vdd {vdd:g} --late {REF_LATE:.4g} "
              f"--cycles {cycles} --stop {stop:.4g}")
-    deck = fill(ROOT / "benches" / "loop_cycles.sp", {
-        "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "KIT_CELLS": kit_cells(), "ROOT": ROOT,
-        "WARM_UP": f"{WARM_UP:.4g}", "STOP_TIME": f"{stop:.4g}", "PYTHON": sys.executable,
-        "PLACE_ARGUMENTS": place})
-    cpu = cpu_seconds(run_ngspice(deck, name, folder))
+    for stepping in OP_STEPPINGS:
+        deck = fill(ROOT / "benches" / "loop_cycles.sp", {
+            "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "KIT_CELLS": kit_cells(), "ROOT": ROOT,
+            "WARM_UP": f"{WARM_UP:.4g}", "STOP_TIME": f"{stop:.4g}", "PYTHON": sys.executable,
+            "PLACE_ARGUMENTS": place, "OP_STEPPING": stepping})
+        try:
+            cpu = cpu_seconds(run_ngspice(deck, name, folder))
+            break
+        except SplitError as failure:
+            log = folder / f"{name}.log"
+            text = log.read_text() if log.exists() else ""
+            if "operating point could not be simulated" not in text or stepping == OP_STEPPINGS[-1]:
+                raise
+            print(f"{name}: no operating point with {stepping}, trying the next stepping: {failure}",
+                  file=sys.stderr)
+    check_start(folder, name, vstart)
     check_end(folder, name)
     return cpu
+
+
+def check_start(folder, name, vstart):
+    """The operating point kept VCTRL's .ic preset."""
+    t, values = measure.read_wrdata(Path(folder) / "cycles_wave.txt", vectors=12)
+    vctrl = values[8]
+    if abs(vctrl[0] - vstart) > VSTART_TOLERANCE:
+        raise SplitError(f"{name}: VCTRL started at {vctrl[0]:.4f} V, preset {vstart:.4f} V")
 
 
 def check_end(folder, name):

@@ -18,3 +18,20 @@ With the ramps of 200 steps (``signoff sim signoff/biequad.toml loop --corner ss
 52ef7b2's tree) the loop locks at all three corners, with model_error_pct 6.6 at ss, 5.5 at tt and
 2.9 at ff, and 11.333, 11.114 and 11.864 mW. The cycles run at ss starts from VCTRL 0.8956 V and
 counts every FB period right. The full CI run has not been repeated on this commit.
+
+Dynamic stepping first, and a check of the start
+------------------------------------------------
+
+With the bias block's power-down switch on the ring core's source node (5b56a23), the loop bench at
+ff failed again: both 200-step ramps failed, and the transient operating point stopped with
+"timestep too small" (``signoff sim signoff/biequad.toml loop --corner ff`` on the tree of a2ffefa).
+The switch is off in operation and moves no DC figure, so the ramps were only just converging before.
+The deck's operating point alone, with the ring of 73d75ba and the bias block of 5b56a23 and under
+the run's own .spiceinit, fails the 200-step ramps at ff and passes them at tt and ss, while
+ngspice's dynamic gmin and source stepping (``gminsteps=1 srcsteps=1``) reach it at all three
+corners in 20 to 32 s with VCTRL at its preset (0.7932, 0.7934 and 0.8691 V).
+
+Since neither method holds at every corner as the blocks change, the bench now tries dynamic
+stepping first and the 200-step ramps after it, if ngspice reports that it found no operating
+point, and then fails the run if VCTRL's first sample is more than 1 mV from its preset, so that an
+operating point that dropped the clamps can never pass unseen.
