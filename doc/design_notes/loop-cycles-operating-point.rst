@@ -35,3 +35,10 @@ Since neither method holds at every corner as the blocks change, the bench now t
 stepping first and the 200-step ramps after it, if ngspice reports that it found no operating
 point, and then fails the run if VCTRL's first sample is more than 1 mV from its preset, so that an
 operating point that dropped the clamps can never pass unseen.
+
+In the CI run on e7f1289 (fresh clone, empty HOME, eight cores) every operating point was found by
+dynamic stepping, but the loop bench at tt and ff ran past its 25-minute time-out: the cycles run
+alone took 1,016 s of CPU at ss, and the eight parallel runs of the sign-off stretch each one's wall
+time past its CPU time (a loop bench at tt beside other runs had taken 24 minutes of wall time for
+1,448 s of CPU on the tree of a2ffefa). The loop and fallback benches now have 40 minutes. Their CPU
+time is not changed by this and is still the largest share of CI's; cutting the cycles run is open.
