@@ -50,6 +50,11 @@ corner, on the commit named beside it. doc/datasheet.rst has the full table.
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, c4ef1cb |
 | Logic flow: routing violations, worst setup and hold slack at the slow and fast corners (ns) | 0, at least 0, at least 0 | 0, 1.618, 0.111 | | | routed logic, flow (`make flow`), tree of the commit that brings the flow |
 
+The bias block's power-down switch (5b56a23) changed its netlist, so the quad bench's mismatch
+samples are drawn anew. In the CI run on e7f1289 (fresh clone, empty HOME) the 30 samples at tt gave
+a quadrature error of 1.29 deg at worst and a buffered duty of 48.38 to 52.21%, both met, and the
+model gave a jitter of 47.9 ps at ff; `make quad-corners` has not been rerun on the new draw.
+
 With the coarse trim the sixteen band codes overlap inside the preset window at tt, ss and ff, so the
 calibration finds a band code for every N from 8 to 12 at every corner, and the loop locks at all
 three. IB_RING has its own weak-inversion core, so the window rows also hold at the crossing corners
