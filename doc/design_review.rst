@@ -430,7 +430,10 @@ built yet name the work that takes them up, and their figures stay on the pendin
        over 30 samples at ss and ff.
      - The bias core's PMOS pair and mirror and IB_RING's diode have nine times their area, which
        cuts IB_RING's sigma as the ring sees it from 4.50 to 1.96% (doc/design_notes/bias-ring-mismatch.rst).
-       Three sigma is not held at ff, where the band plan must move (ring_window_mismatch, pending).
+       Three sigma is not held at ff (ring_window_mismatch, pending). A band plan with a 94.9 fF
+       band-0 capacitor held 4.00 sigma at ff and 5.97 sigma at ss over 30 samples each (c315616), but
+       it moved the jitter at ff and N = 8 to 50.5 ps and was taken back
+       (doc/design_notes/ring-window-mismatch.rst).
    * - R45
      - moderate
      - A comparison over several loop time constants at both signs at every corner costs about as much
