@@ -510,9 +510,9 @@ Calibration
 
 At each corner the model bench runs the logic's own calibration (the RTL in Icarus under cocotb) from
 reset against the time-domain model built from that corner's block measurements. The codes it picked
-(band code, NG code, ICP code) are these (model bench on the extracted divider, 1bea21f). Against the
-schematic divider (ab6a4d5 and 789f05f) only N = 8 moved, from band code 3 to 4 at tt and from ICP
-code 9 to 10 at ss.
+are these, each cell giving the band code and then the NG code (model bench on the extracted divider,
+1bea21f). Against the schematic divider (ab6a4d5 and 789f05f) only the band code at N = 8 and tt
+moved, from 3 to 4.
 
 .. list-table::
    :header-rows: 1
@@ -522,32 +522,40 @@ code 9 to 10 at ss.
      - ss
      - ff
    * - 8
-     - 4, 4, 5
-     - 7, 4, 10
-     - 0, 4, 2
+     - 4, 4
+     - 7, 4
+     - 0, 4
    * - 9
-     - 6, 4, 5
-     - 9, 4, 10
-     - 2, 4, 3
+     - 6, 4
+     - 9, 4
+     - 2, 4
    * - 10
-     - 8, 4, 5
-     - 11, 4, 10
-     - 4, 4, 3
+     - 8, 4
+     - 11, 4
+     - 4, 4
    * - 11
-     - 10, 4, 5
-     - 13, 4, 11
-     - 6, 4, 3
+     - 10, 4
+     - 13, 4
+     - 6, 4
    * - 12
-     - 12, 4, 6
-     - 15, 4, 11
-     - 8, 4, 3
+     - 12, 4
+     - 15, 4
+     - 8, 4
 
-The ICP codes leave 5 codes to spare below and 9 above at tt, 10 and 4 at ss, and 2 and 12 at ff. The
-choice of the band code whose lock voltage lies nearest VREF_MID leaves at least 60 mV to either
+The ICP code is set at every calibration by the ICP rule ("Calibration and lock logic", section Pump
+current from K) from the long counts of the chosen band, so it follows the ring's gain at that die,
+supply and temperature. The codes that the model bench picked at ss and ff on 4e9eb6b, and the codes
+they leave to spare, are given in "Loop bandwidth budget", section The model bench at the corners.
+
+The choice of the band code whose lock voltage lies nearest VREF_MID leaves at least 60 mV to either
 threshold (window_margin). The offsets of the preset buffer and of the window comparators take at most
 19.8 mV of it over 30 samples at tt, ss and ff (``make preset-mismatch`` on 1d97ba4, schematic). The
 sequencer, the searches and their timings are described in "Calibration and lock logic" (the logic's
 own document).
+
+The band code is held in the run state, so a change of temperature or supply after calibration can
+take VCTRL out of the window. VLO or VHI held for 1 ms then restarts the calibration, and CKI and
+CKQ stay low until the loop has locked again (section Run state of the logic's document).
 
 Registers
 ~~~~~~~~~
