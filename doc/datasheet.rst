@@ -555,7 +555,7 @@ own document).
 
 The band code is held in the run state, so a change of temperature or supply after calibration can
 take VCTRL out of the window. VLO or VHI held for 1 ms then restarts the calibration, and CKI and
-CKQ stay low until the loop has locked again (section Run state of the logic's document).
+CKQ stay low until the loop has locked again ("Calibration and lock logic", section Run state).
 
 Registers
 ~~~~~~~~~
